@@ -1,0 +1,205 @@
+Design review
+=============
+
+This table holds the findings of the design review of the architecture and of the schematic probes run after it. Each row gives the fix that the plan now carries and the test or run that covers it, and the status column is kept up to date as those tests land. R1 to R12 come from the review itself, P1 to P3 from its section "After the review", and R13 to R19 from its section "Review of the changes". Severity is the review's own, and the probes' rows, which changed the plan without a severity, are marked as plan changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 18 12
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - The start-up budget used the small-gm Colpitts condition, but the pair's negative conductance peaks at w C_s / 2 when gm = w(C1 + C2) and falls beyond. The first sizing already sat at that peak, so its best loop gain was 1.6 at tt and about 0.86 at the lowest code at slow_hot (coil Q 7.3 at 125 C, cap_wcs), and more tail current could not start it.
+     - serious
+     - Start-up is budgeted against the ceiling Q C_s / (2 C_tank). The upper bank bits also switch capacitance into C_off so that C_s / C_tank stays at 0.4 or more at every code, and the coil Q is taken from the drawn geometry first. The target is a loop gain of at least 1.3 at the worst case and 1.1 with the coil at 80 % Q.
+     - A loop-gain bench (small-signal growth rate) at the lowest and highest codes at every corner, and the ``startup`` row.
+     - Not built yet. The loop-gain bench waits for the core at schematic level, the ``startup`` row for the phase-noise method and core benches.
+   * - R2
+     - The tank's capacitance budget did not close. With a 10 nH coil, code 0 at 2.04 GHz allows 1.22 pF per side, but the 720 um pair (about 1.0 pF), the off bank (0.30 pF) and the coil's oxide (0.08 pF) put code 0 at 1.86 to 1.90 GHz, and a 40 fF LSB moved 18 MHz against a 16 MHz fine range, leaving a gap at every boundary.
+     - serious
+     - The core issue starts with a per-side capacitance table from the models at code 0 (ss, cap_wcs) and code 31 (ff, cap_bcs), and sizes the coil, the pair and the LSB from it. The fine range is at least 1.35 times the LSB step at tt, which keeps 15 % overlap at the slow corners.
+     - The capacitance table in the core's design notes, and the ``tune_high`` and ``tune_overlap`` rows.
+     - Not built yet. Waits for the core at schematic level.
+   * - R3
+     - A reference set by a ratio of rhigh to rppd moves with the res corner (1.136 at res_wcs, 0.833 at res_bcs), and the kit's tc2 flattens its slope to 3 % from 27 to 125 C. ``vreg`` then spans 1.54 to 1 over the corners against a 1.26 to 1 window, so it breaks 1.5 V at slow_hot or falls to 0.94 V at fast_cold.
+     - serious
+     - Every ratio in the reference uses rppd alone. The reference is a current times R_ref, the current being a PTAT part (delta Vbe / R1) plus a CTAT share (V_BE / R2), for about +1.2 mV/K.
+     - The ``core_supply`` row, and ``vreg`` over temperature at every corner and res corner in the regulator's testbench.
+     - Not built yet. Waits for the regulator.
+   * - R4
+     - Regulator noise was neither budgeted nor injected. At a core pushing of 50 MHz/V, 123 nV/rtHz on ``vreg`` gives -107 dBc/Hz at 1 MHz, 13 dB over the row, while the noise bench would have read only the core's -124 dBc/Hz.
+     - serious
+     - ``vreg`` noise is held to at most 9 nV/rtHz at 1 MHz by an RC filter on the reference with its pole at 50 kHz or lower, bypassed for a fixed time after enable so that start-up holds. The noise bench injects the regulator's own noise and the tail resistors' flicker noise, sized from ``.noise``.
+     - A regulator noise bench (``vreg`` noise density at 1 MHz), and the ``phase_noise`` row with the regulator's sources injected.
+     - Not built yet. Waits for the phase-noise method and core benches and for the regulator.
+   * - R5
+     - The noise bench alone broke the CI budget. A Welch spectrum needs about 10 us of record, which costs 58 CPU minutes a corner at the probe's 0.35 s per ns.
+     - serious
+     - In CI, L(1 MHz) is read from the period jitter of 500 to 2000 cycles, with the noise sources sampled at 10 to 20 ps and switched on after settling. The Welch spectrum and the Leeson fit run outside CI, and each bench states its time per corner so that the CI run ends within 60 minutes on 2 cores.
+     - The measured wall time of each bench per corner, and the CI run time.
+     - Not built yet. Waits for the phase-noise method and core benches.
+   * - R6
+     - The startup bench passed an oscillator that never starts, because an envelope near zero at 2.5 us reaches 90 % of itself at once, so the ``core_pmos_shrunk`` fault would not be caught. It also missed an even mode started by a common-mode kick from ``en``, and a slow regulator flattered t90 (1.75 us reported against 2.30 us true).
+     - serious
+     - The tune and startup benches fail a run unless the final differential amplitude is above a floor, the envelope has settled (under 2 % change over the last 0.3 us) and the common-mode swing is under 10 % of the differential swing.
+     - The ``core_pmos_shrunk`` fault, and a planted dead-oscillator waveform and an even-mode case in the measure tests.
+     - Not built yet. The measure cases wait for the core at schematic level, the fault for the block layout.
+   * - R7
+     - The stress figure counted the drain to N-well junction, which reads 1.8 to 2.1 V at every corner and is harmless. It hid the gate-oxide case of an off bank switch, which sees about twice the plate swing from drain to gate.
+     - moderate
+     - ``lv_stress`` is the greatest of abs(Vgs), abs(Vgd), abs(Vgb) and abs(Vds) of any sg13_lv device, and the row is binding. Junction reverse bias is reported apart.
+     - The ``lv_stress`` row.
+     - Not built yet. Waits for the block layout.
+   * - R8
+     - Each off bank bottom plate swings by about 0.55 V either way, so its bias must lie between about 0.3 V (no forward bias, switch still off) and 0.95 V (1.5 V across the switch). The block had no such level.
+     - moderate
+     - The off plates are biased at about half of ``vreg`` from a divider switched with each bit, and the stress bench covers it.
+     - The ``lv_stress`` row.
+     - Not built yet. The divider waits for the core at schematic level, the row for the block layout.
+   * - R9
+     - A 1.2 V enable cannot turn off a 3.3 V regulator without a level shifter.
+     - moderate
+     - Release 1 contains one level shifter for the enable (now ``reg_en``), an sg13_hv NMOS with a current-limited pull-up of about 10 uA from vdd33. The startup bench drives the enable both ways.
+     - The startup bench's disable case.
+     - Not built yet. Waits for the regulator.
+   * - R10
+     - The varactor's w of 9.74 um is the generator's maximum, and the generator clamps a wider request. The ``varactor_w_over`` patch would therefore draw the same layout and LVS would still match.
+     - moderate
+     - The varactor is sized with room below the maximum, and the patch draws it 1.04 % wider than the schematic. The fault's build shows that the GDS changed.
+     - The ``varactor_w_over`` fault.
+     - Not built yet. Waits for the varactor in the tank passives' layout, and for the block layout's faults.
+   * - R11
+     - A signed ``mc_imbalance`` is negative for about half the samples, and ``signoff`` fails a figure that meets a lone maximum only by being negative.
+     - moderate
+     - The figure is the magnitude of the difference over the mean.
+     - The ``mc_imbalance`` row.
+     - Not built yet. Waits for the block layout.
+   * - R12
+     - With a pure rppd tail the tail current spreads by 1.22 between res_bcs and res_wcs. Holding the tank power at slow_hot for phase noise then pushes the fast corners past 5 mA.
+     - moderate
+     - The tail current's spread over the corners is budgeted at 1.15 or less, for example with a tail or gate bias that tracks the rppd corner. The noise design point is set at slow_hot.
+     - The ``supply_current`` and ``phase_noise`` rows at fast_hot and slow_hot.
+     - Not built yet. Waits for the phase-noise method and core benches.
+   * - R13
+     - Measured from ``en`` with the regulator already up, the start-up row could only catch a dead oscillator, since the core starts in under 100 ns. The real start from off took at least about 6 us (reference 3 us, filter capacitor 3.3 us at 0.39 V/us, then a 16 us tail), so that measurement narrowed the row the specification states.
+     - serious
+     - The row is measured from ``reg_en`` and ``en`` rising together, and the regulator gets a pre-charge buffer (about 100 uA, 0.5 us for 40 pF) and a reference start-up well under 1 us. If three recorded attempts fail, the row stays unmet with its best figure. The start from ``en`` alone is printed beside it.
+     - The ``startup`` row.
+     - Not built yet. Waits for the phase-noise method and core benches and for the regulator.
+   * - R14
+     - A start from off that has not settled by 2.5 us fails its own settled check, and a run long enough to settle would break the CI budget.
+     - serious
+     - The regulator's remedies bring the start from off within 2.5 us, and the startup bench's budget is three runs a corner.
+     - The startup bench's measured wall time per corner.
+     - Not built yet. Waits for the regulator.
+   * - R15
+     - K_VCO at code 0 exceeds 45 MHz/V at fast_hot (about 46 with the svaricap's corner). Codes 15 and 16 keep a fine-range-to-step ratio of only 1.13 at tt, which leaves a gap of 1 MHz at the slow corners.
+     - serious
+     - The varactor shrinks by about 10 % (w = 8.8 um, Nx = 8), and b4's tank part is trimmed like b3's until the step is at most the fine range over 1.35. K_VCO is checked at all 32 codes at both fast corners.
+     - The ``kvco_max`` and ``tune_overlap`` rows.
+     - Not built yet. Waits for the core at schematic level.
+   * - R16
+     - The second probe's varactor (w = 9.74 um) sits on the generator's clamp again, so the ``varactor_w_over`` fault would draw the same layout, as in R10.
+     - serious
+     - The varactor is drawn at w = 8.8 um with Nx = 8.
+     - The ``varactor_w_over`` fault.
+     - Not built yet. Waits for the varactor in the tank passives' layout, and for the block layout's faults.
+   * - R17
+     - With ``reg_en`` high and ``en`` low the regulator stands at a few tens of microamps, where its output pole falls to about 1.2 MHz and its phase margin to about 27 degrees. Raising ``en`` is then a load step from 0 to 4 mA.
+     - moderate
+     - The regulator is stable with 45 degrees of phase margin from no load to full load. A bleeder of 0.3 to 0.5 mA is switched onto ``vreg`` while ``en`` is low, and ``vreg`` stays above 1.15 V through the step.
+     - A regulator bench at no load and through the ``en`` step, at every corner.
+     - Not built yet. Waits for the regulator.
+   * - R18
+     - During a supply ramp with ``reg_en`` high, ``vreg`` rose to 1.58 V near vdd33 = 1.95 V, over the sg13_lv rating.
+     - moderate
+     - An undervoltage lock on vdd33 holds the regulator off below about 2.7 V.
+     - A vdd33 ramp case in the startup bench, with the stress figure.
+     - Not built yet. Waits for the regulator.
+   * - R19
+     - An on bank switch's gate-drain voltage follows ``vreg``. At fast_hot plus three sigma of mismatch it reaches about 1.51 V, which neither the corner runs nor the typical Monte Carlo sees.
+     - moderate
+     - The bank switches' gates are driven from a lower rail of about 1.3 V or less, or the sum is budgeted against 1.5 V.
+     - The ``lv_stress`` row, and a stress case at fast_hot with ``vreg`` at its three-sigma high.
+     - Not built yet. Waits for the regulator and the block layout.
+   * - P1
+     - A sizing covers 1.70 to 1.94 GHz at all five corners, with a loop gain of 1.41 at the lowest code at slow_hot (1.15 with the coil at 80 % Q) and 4.37 to 4.44 mA of core current at the fast corners. Because parts of b3 and b4 also switch into C_off, the bits are not binary in frequency, and the step from code 7 to 8 came out at 2.07 LSB against 1.63 LSB of fine range.
+     - plan change
+     - The sizing is the core issue's starting point, and the tune bench runs all 32 codes in CI.
+     - The tune bench at all 32 codes in CI.
+     - Not built yet. Waits for the core at schematic level.
+   * - P2
+     - A regulator whose reference is filtered near 10 kHz, as 9 nV/rtHz at 1 MHz requires, settled in tens of microseconds after enable, because only the reference branch charges its filter capacitor.
+     - plan change
+     - The regulator gets its own enable ``reg_en`` for power-down between bursts, and its start-up gets a pre-charge buffer and a faster reference, as in R13.
+     - The ``startup`` row, measured from ``reg_en`` and ``en`` rising together as in R13.
+     - Not built yet. Waits for the regulator.
+   * - P3
+     - The kit's svaricap well diode stopped transients at the first time point at 125 C with vtune at 1.0 V.
+     - plan change
+     - The benches use a convergence setting that works with the kit's model as it is.
+     - Every bench run at 125 C, with the kit's model unmodified in sign-off.
+     - Not built yet. Waits for the core at schematic level.
+
+The review of the changes also capped the coil near 7 nH per half, because at 7.5 nH per half code 0 at slow_cold falls to 1.942 GHz before any extracted capacitance.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification without simulating. Each
+of its cases holds for the plan as written, and each concerns a part that is
+not built yet, so each is kept here with the rule that the part has to follow
+and is named in the reason of its row on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 20 12
+
+   * - id
+     - case
+     - rule for the part
+     - covered by
+     - status
+   * - S1
+     - The 100 kohm resistor that feeds the common gate node has about 41 nV/rtHz of thermal noise at 27 C. At 1 MHz the gate node is filtered mainly by Cgd (about 0.53 pF, a pole near 2.5 MHz), so about 38 nV/rtHz reaches the gates. A gate shift moves the tail current as much as an equal ``vreg`` shift, so at the plan's 50 MHz/V this alone gives about -117 dBc/Hz at 1 MHz against the -120 dBc/Hz row, and the noise bench's list of sources leaves the resistor out.
+     - The gate bias is budgeted like ``vreg``, at most 9 nV/rtHz at 1 MHz on the gate node (about 5 kohm in all, divider included), and the noise bench injects its noise.
+     - The ``phase_noise`` row.
+     - Not built yet. Waits for the core at schematic level and the noise bench.
+   * - S2
+     - The variance of single periods integrates frequency noise up to about half the carrier, so the period-jitter reading misses sources whose noise is concentrated at low offsets. A flicker corner of 1 MHz doubles the noise at 1 MHz but adds only about 0.7 % to the variance of 1000 periods, and regulator noise shaped by its 5 MHz loop is read about 20 dB low. An oscillator at -118 dBc/Hz would read -121 and pass.
+     - At every corner the noise bench adds to the white-noise jitter result the 1 MHz density of each flicker, bias and regulator source, multiplied by that source's simulated frequency sensitivity.
+     - The ``phase_noise`` row, and the method checks outside CI.
+     - Not built yet. Waits for the phase-noise method.
+   * - S3
+     - If the filter bypass ends with ``vreg`` 20 % low, the rest settles with the filter's 16 us time constant. At 2.5 us the amplitude still creeps by about 0.4 % over the last 0.3 us, which passes the 2 % settled check and the half-amplitude floor, so t90 is taken against a low final amplitude and reads under 2 us while the true 90 % point lies near 12 us.
+     - The startup bench takes the settled amplitude from a separate run at the same corner and code, started from the regulator's converged operating point, and measures t90 from off against it.
+     - The ``startup`` row.
+     - Not built yet. Waits for the core benches and the regulator.
+   * - S4
+     - When ``en`` falls at fast_hot the load on ``vreg`` drops from 4.4 mA to the bleeder's 0.3 to 0.5 mA. Scaled from the probe's 40 mV for a 0.9 mA step, ``vreg`` would overshoot by about 180 mV to about 1.62 V at every burst end, and neither the supply nor the stress bench looks outside steady oscillation. Overshoot after ``reg_en`` rises is unmeasured too.
+     - ``vreg_max_v`` is the peak over a sequence of ``reg_en`` rising, ``en`` rising, ``en`` falling and a quick ``reg_en`` restart, at every corner, and the regulator's load release is designed to the 1.5 V row.
+     - The ``core_supply`` row.
+     - Not built yet. Waits for the regulator.
+
+Findings while drawing the primitives
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At gate lengths of 0.42 um and more the kit's MOS generator runs its source and drain via stripes to 0.03 um from the diffusion edge, 0.15 um under the Metal2 bar that joins the gates, which breaks M2.b (0.21 um). Both hv pairs also failed LVS until the fix.
+     - serious
+     - The pair primitive asks the generator for shorter stripes at those lengths, keeping the 0.135 um inset that the generator keeps at shorter lengths.
+     - ``drc`` and ``lvs`` of hamor_pair_hv_nmos (l = 1 um) and hamor_pair_hv_pmos (l = 0.5 um).

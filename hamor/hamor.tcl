@@ -1,0 +1,235 @@
+namespace eval hamor {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+    variable kit ihp-sg13g2
+    variable grid 0.005
+    variable drawn
+    array set drawn {}
+}
+
+# kit and devices
+
+proc hamor::check_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        error "kit: '$name' is not supported, hamor draws for $kit only"
+    }
+    return $name
+}
+
+# kit rules that the primitives check against (SG13G2 layout rules)
+proc hamor::device_rules {device} {
+    switch -- $device {
+        sg13_lv_pmos {return {polarity p voltage lv lmin 0.13 wmin 0.15 diff pdiff contact pdc tap nsd tapcontact nsc well nwell}}
+        sg13_lv_nmos {return {polarity n voltage lv lmin 0.13 wmin 0.15 diff ndiff contact ndc tap psd tapcontact psc well {}}}
+        sg13_hv_pmos {return {polarity p voltage hv lmin 0.40 wmin 0.15 diff hvpdiff contact hvpdc tap hvnsd tapcontact hvnsc well nwell}}
+        sg13_hv_nmos {return {polarity n voltage hv lmin 0.45 wmin 0.15 diff hvndiff contact hvndc tap hvpsd tapcontact hvpsc well {}}}
+    }
+    error "device: unknown device '$device', known are sg13_lv_pmos, sg13_lv_nmos, sg13_hv_pmos and sg13_hv_nmos"
+}
+
+# parameter checks
+
+proc hamor::need_number {parameters key {min {}} {max {}} {rule {}}} {
+    if {![dict exists $parameters $key]} {
+        error "$key: missing value"
+    }
+    set value [dict get $parameters $key]
+    if {![string is double -strict $value]} {
+        error "$key: '$value' is not a number"
+    }
+    if {$min ne {} && $value < $min - 1e-9} {
+        error "$key: $value is below $min[expr {$rule eq {} ? {} : " ($rule)"}]"
+    }
+    if {$max ne {} && $value > $max + 1e-9} {
+        error "$key: $value is above $max[expr {$rule eq {} ? {} : " ($rule)"}]"
+    }
+    return $value
+}
+
+proc hamor::need_integer {parameters key {min {}} {max {}} {rule {}}} {
+    if {![dict exists $parameters $key]} {
+        error "$key: missing value"
+    }
+    set value [dict get $parameters $key]
+    if {![string is integer -strict $value]} {
+        error "$key: '$value' is not a whole number"
+    }
+    return [need_number $parameters $key $min $max $rule]
+}
+
+proc hamor::need_choice {parameters key choices} {
+    if {![dict exists $parameters $key]} {
+        error "$key: missing value"
+    }
+    set value [dict get $parameters $key]
+    if {$value ni $choices} {
+        error "$key: '$value' is not one of [join $choices {, }]"
+    }
+    return $value
+}
+
+proc hamor::need_grid {parameters key} {
+    variable grid
+    set value [dict get $parameters $key]
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$key: $value is off the $grid um manufacturing grid"
+    }
+    return $value
+}
+
+proc hamor::unknown_keys {parameters defaults} {
+    foreach key [dict keys $parameters] {
+        if {![dict exists $defaults $key]} {
+            error "$key: unknown parameter"
+        }
+    }
+}
+
+# geometry in microns, drawn in Magic's internal units
+
+proc hamor::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc hamor::internal {value} {
+    variable grid
+    return [expr {round($value / $grid)}]
+}
+
+proc hamor::microns {value} {
+    variable grid
+    return [format %.3f [expr {round($value) * $grid}]]
+}
+
+proc hamor::setbox {x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc hamor::rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+    return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+proc hamor::grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [snap [- $x1 $by]] [snap [- $y1 $by]] [snap [+ $x2 $by]] [snap [+ $y2 $by]]]
+}
+
+proc hamor::union {a b} {
+    if {$a eq {}} {return $b}
+    if {$b eq {}} {return $a}
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [min $ax1 $bx1] [min $ay1 $by1] [max $ax2 $bx2] [max $ay2 $by2]]
+}
+
+proc hamor::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [snap [+ $x1 $dx]] [snap [+ $y1 $dy]] [snap [+ $x2 $dx]] [snap [+ $y2 $dy]]]
+}
+
+proc hamor::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# paint of one type inside a window of a cell, as a box in microns
+proc hamor::paint_extent {cell types window} {
+    pushstack $cell
+    select clear
+    setbox {*}$window
+    select area $types
+    set found [select bbox]
+    select clear
+    popstack
+    if {$found eq {0 0 1 1} || [llength $found] != 4} {
+        error "measure: no $types in $cell inside $window"
+    }
+    return [lmap value $found {microns $value}]
+}
+
+proc hamor::cell_extent {cell} {
+    pushstack $cell
+    select top cell
+    set found [box values]
+    select clear
+    popstack
+    return [lmap value $found {microns $value}]
+}
+
+# a kit device cell placed with its origin at x, y
+proc hamor::kit_device_at {cell x y} {
+    getcell $cell child 0 0 parent [internal $x] [internal $y]
+}
+
+# a hamor gencell drawn as Magic's toolkit draws one, not yet placed
+proc hamor::make {type parameters} {
+    variable drawn
+    set parameters [dict merge [hamor::${type}_defaults] $parameters]
+    set parameters [hamor::${type}_check $parameters]
+    set name ${type}_[magic::get_gencell_hash $parameters]
+    if {![info exists drawn($name)]} {
+        set saved [units]
+        units internal
+        cellname create $name
+        pushstack $name
+        set drawn($name) [hamor::${type}_draw $parameters]
+        property library hamor
+        property gencell $type
+        property parameters $parameters
+        popstack
+        units {*}$saved
+    }
+    return [dict merge $drawn($name) [dict create cell $name]]
+}
+
+# an instance of a made cell with its origin at x, y
+proc hamor::instance {made x y} {
+    set saved [units]
+    units internal
+    set instance [getcell [dict get $made cell] child 0 0 parent [internal $x] [internal $y]]
+    units {*}$saved
+    return [dict merge [translate $made $x $y] [dict create instance $instance]]
+}
+
+proc hamor::place {type parameters x y} {
+    return [instance [make $type $parameters] $x $y]
+}
+
+# a drawn result moved by x, y
+proc hamor::translate {result dx dy} {
+    set moved [dict create]
+    dict for {key value} $result {
+        switch -- $key {
+            bbox - ring {dict set moved $key [shift $value $dx $dy]}
+            ports {
+                set ports [dict create]
+                dict for {port info} $value {
+                    dict set info box [shift [dict get $info box] $dx $dy]
+                    dict set ports $port $info
+                }
+                dict set moved ports $ports
+            }
+            units {
+                dict set moved units [lmap unit $value {
+                    dict set unit box [shift [dict get $unit box] $dx $dy]
+                }]
+            }
+            default {dict set moved $key $value}
+        }
+    }
+    return $moved
+}
+
+# a port of the edit cell: metal of its own under the label
+proc hamor::pin {name layer box index} {
+    rect $layer {*}$box
+    setbox {*}$box
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}

@@ -1,0 +1,6 @@
+package ifneeded hamor 0.1 [list apply {{dir} {
+    foreach part {hamor guard_ring pair resistor_array} {
+        source [file join $dir $part.tcl]
+    }
+    package provide hamor 0.1
+}} $dir]

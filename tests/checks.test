@@ -1,0 +1,242 @@
+namespace import ::tcltest::*
+
+proc parameters {type args} {
+    return [dict merge [hamor::${type}_defaults] $args]
+}
+
+proc refused {type args} {
+    hamor::${type}_check [parameters $type {*}$args]
+}
+
+# kit
+
+test kit-accepted {the kit that is installed} -body {
+    hamor::check_kit ihp-sg13g2
+} -result ihp-sg13g2
+
+test kit-refused {a kit that hamor does not draw for} -body {
+    hamor::check_kit nokit
+} -returnCodes error -result {kit: 'nokit' is not supported, hamor draws for ihp-sg13g2 only}
+
+test kit-device-refused {a device of another kit} -body {
+    refused pair device nokit_pmos
+} -returnCodes error -match glob -result {device: unknown device 'nokit_pmos'*}
+
+# guard ring
+
+test ring-defaults {the defaults pass} -body {
+    dict get [refused guard_ring] spacing
+} -result 0.6
+
+test ring-type {a ring type that does not exist} -body {
+    refused guard_ring type nwell
+} -returnCodes error -result {type: 'nwell' is not one of ptap, ntap}
+
+test ring-voltage {a voltage class that does not exist} -body {
+    refused guard_ring voltage mv
+} -returnCodes error -result {voltage: 'mv' is not one of lv, hv}
+
+test ring-box-short {a box of three numbers} -body {
+    refused guard_ring box {0 0 10}
+} -returnCodes error -match glob -result {box: '0 0 10' is not four numbers*}
+
+test ring-box-garbled {a box that is not numbers} -body {
+    refused guard_ring box {0 0 ten 10}
+} -returnCodes error -match glob -result {box: * is not four numbers*}
+
+test ring-box-empty {a box with x2 below x1} -body {
+    refused guard_ring box {10 0 5 10}
+} -returnCodes error -match glob -result {box: '10 0 5 10' is empty*}
+
+test ring-box-missing {no box} -body {
+    hamor::guard_ring_check [dict remove [parameters guard_ring] box]
+} -returnCodes error -result {box: missing value}
+
+test ring-spacing-limit {spacing at the limit} -body {
+    dict get [refused guard_ring spacing 0.6] spacing
+} -result 0.6
+
+test ring-spacing-under {spacing just under the limit} -body {
+    refused guard_ring spacing 0.595
+} -returnCodes error -match glob -result {spacing: 0.595 is below 0.6 (*pSD.j)}
+
+test ring-spacing-garbled {spacing that is not a number} -body {
+    refused guard_ring spacing 0.6um
+} -returnCodes error -result {spacing: '0.6um' is not a number}
+
+test ring-spacing-missing {no spacing} -body {
+    hamor::guard_ring_check [dict remove [parameters guard_ring] spacing]
+} -returnCodes error -result {spacing: missing value}
+
+test ring-spacing-grid {spacing off the grid} -body {
+    refused guard_ring spacing 0.602
+} -returnCodes error -match glob -result {spacing: 0.602 is off the 0.005 um manufacturing grid}
+
+test ring-width-under {width just under the limit} -body {
+    refused guard_ring width 0.295
+} -returnCodes error -match glob -result {width: 0.295 is below 0.3*}
+
+test ring-unknown {a parameter the ring does not have} -body {
+    refused guard_ring colour blue
+} -returnCodes error -result {colour: unknown parameter}
+
+# pair
+
+test pair-defaults {the first sizing of the core pair passes} -body {
+    dict get [refused pair] fingers
+} -result 144
+
+foreach {device minimum under} {sg13_lv_pmos 0.13 0.125 sg13_lv_nmos 0.13 0.125 sg13_hv_pmos 0.40 0.395 sg13_hv_nmos 0.45 0.445} {
+    test pair-length-limit-$device "length at the minimum of $device" -body {
+        dict get [refused pair device $device length $minimum width 2 fingers 8 rows 2] length
+    } -result $minimum
+    test pair-length-under-$device "length just under the minimum of $device" -body {
+        refused pair device $device length $under
+    } -returnCodes error -match glob -result "length: $under is below $minimum (minimum gate length of $device)"
+}
+
+test pair-length-garbled {length that is not a number} -body {
+    refused pair length short
+} -returnCodes error -result {length: 'short' is not a number}
+
+test pair-length-missing {no length} -body {
+    hamor::pair_check [dict remove [parameters pair] length]
+} -returnCodes error -result {length: missing value}
+
+test pair-device-missing {no device} -body {
+    hamor::pair_check [dict remove [parameters pair] device]
+} -returnCodes error -result {device: missing value}
+
+test pair-width-limit {finger width at the limit} -body {
+    dict get [refused pair width 2.0] width
+} -result 2.0
+
+test pair-width-under {finger width just under the limit} -body {
+    refused pair width 1.995
+} -returnCodes error -match glob -result {width: 1.995 is below 2.0 (four Metal3 tracks*}
+
+test pair-width-over {finger width just over the limit} -body {
+    refused pair width 20.005 rows 1 fingers 2
+} -returnCodes error -match glob -result {width: 20.005 is above 20*}
+
+test pair-fingers-odd {an odd finger count} -body {
+    refused pair fingers 143
+} -returnCodes error -match glob -result {fingers: 143 must be even*}
+
+test pair-fingers-zero {no fingers} -body {
+    refused pair fingers 0
+} -returnCodes error -match glob -result {fingers: 0 is below 1*}
+
+test pair-fingers-rows {fingers that do not fill the rows} -body {
+    refused pair fingers 12 rows 4
+} -returnCodes error -match glob -result {fingers: 12 must be a multiple of 2 x rows (8)*}
+
+test pair-fingers-garbled {a finger count that is not whole} -body {
+    refused pair fingers 14.5
+} -returnCodes error -result {fingers: '14.5' is not a whole number}
+
+test pair-rows-zero {no rows} -body {
+    refused pair rows 0
+} -returnCodes error -match glob -result {rows: 0 is below 1}
+
+test pair-rows-garbled {rows that are not a number} -body {
+    refused pair rows four
+} -returnCodes error -result {rows: 'four' is not a whole number}
+
+test pair-dummy-zero {a dummy without fingers} -body {
+    refused pair dummy_fingers 0
+} -returnCodes error -match glob -result {dummy_fingers: 0 is below 1}
+
+test pair-gap-under {a gap just under the limit} -body {
+    refused pair gap 0.295
+} -returnCodes error -match glob -result {gap: 0.295 is below 0.3 (Metal1 space*}
+
+test pair-ring-spacing-under {ring spacing just under the limit} -body {
+    refused pair ring_spacing 0.595
+} -returnCodes error -match glob -result {ring_spacing: 0.595 is below 0.6*}
+
+test pair-trunk-under {a trunk just under the limit} -body {
+    refused pair trunk_width 0.495
+} -returnCodes error -match glob -result {trunk_width: 0.495 is below 0.5*}
+
+test pair-latchup-limit {the most rows that keep every part within 20 um of the ring} -body {
+    dict get [refused pair rows 4 width 5 fingers 144] rows
+} -result 4
+
+test pair-latchup-over {one row too many for the 20 um latch-up distance} -body {
+    refused pair rows 6 width 5 fingers 144
+} -returnCodes error -match glob -result {rows: 6 rows of width 5 put the middle row * over 20 um (LU.a, LU.b)}
+
+test pair-unknown {a parameter the pair does not have} -body {
+    refused pair well split
+} -returnCodes error -result {well: unknown parameter}
+
+# resistor array
+
+test array-defaults {the tail resistors pass} -body {
+    dict get [refused resistor_array] grouping
+} -result series
+
+test array-resistors-one {a single resistor cannot be interdigitated} -body {
+    refused resistor_array resistors 1
+} -returnCodes error -match glob -result {resistors: 1 is below 2}
+
+test array-resistors-many {more resistors than letters} -body {
+    refused resistor_array resistors 9
+} -returnCodes error -match glob -result {resistors: 9 is above 8}
+
+test array-segments-zero {no segments} -body {
+    refused resistor_array segments 0
+} -returnCodes error -match glob -result {segments: 0 is below 1}
+
+test array-grouping {a grouping that does not exist} -body {
+    refused resistor_array grouping star
+} -returnCodes error -result {grouping: 'star' is not one of series, parallel}
+
+test array-width-limit {width at the rppd minimum} -body {
+    dict get [refused resistor_array width 0.5] width
+} -result 0.5
+
+test array-width-under {width just under the rppd minimum} -body {
+    refused resistor_array width 0.495
+} -returnCodes error -match glob -result {width: 0.495 is below 0.5 (minimum rppd width, Rppd.a)}
+
+test array-length-under {length just under the minimum} -body {
+    refused resistor_array length 0.495
+} -returnCodes error -match glob -result {length: 0.495 is below 0.5*}
+
+test array-length-garbled {length that is not a number} -body {
+    refused resistor_array length 1,2
+} -returnCodes error -result {length: '1,2' is not a number}
+
+test array-spacing-under {spacing just under the limit} -body {
+    refused resistor_array spacing 0.495
+} -returnCodes error -match glob -result {spacing: 0.495 is below 0.5*}
+
+test array-track-under {a track just under the limit} -body {
+    refused resistor_array track_width 0.295
+} -returnCodes error -match glob -result {track_width: 0.295 is below 0.3*}
+
+test array-order-given {an order that holds each resistor twice} -body {
+    dict get [refused resistor_array order BAAB] order
+} -result BAAB
+
+test array-order-letters {an order with a foreign letter} -body {
+    refused resistor_array order ABBX
+} -returnCodes error -match glob -result {order: 'ABBX' may hold only the letters A to H}
+
+test array-order-length {an order one segment short} -body {
+    refused resistor_array order ABB
+} -returnCodes error -match glob -result {order: 'ABB' has 3 segments*}
+
+test array-order-count {an order that favours one resistor} -body {
+    refused resistor_array order AAAB
+} -returnCodes error -result {order: 'AAAB' holds A 3 times, not 2}
+
+test array-order-missing {no order} -body {
+    hamor::resistor_array_check [dict remove [parameters resistor_array] order]
+} -returnCodes error -result {order: missing value}
+
+test array-dummies-zero {no dummies} -body {
+    refused resistor_array dummies 0
+} -returnCodes error -match glob -result {dummies: 0 is below 1}

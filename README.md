@@ -1,0 +1,51 @@
+# HAMOR
+
+HAMOR (Hand-laid Analog Macros for Oscillators and Regulators) is a Tcl
+library of Magic layout primitives for IHP SG13G2, and the blocks built from
+them. Its first block is a regulated, PMOS-only differential Colpitts VCO for
+the LO of a UHF RFID reader, running from 1.70 to 1.94 GHz on sg13_lv devices
+and fed from a PTAT-referenced regulator on sg13_hv devices at a 3.3 V pin.
+
+Each primitive is a Magic parameterised cell (gencell) in the package `hamor`,
+with the toolkit's procedures `_defaults`, `_convert`, `_dialog`, `_check` and
+`_draw`. A cell drawn by a build script carries its library, gencell and
+parameters as cell properties, so it can be opened in Magic, changed in the
+parameter dialog and redrawn. Transistors and resistors inside a primitive are
+placed with the PDK's own device generators; the arrangement, dummies, wiring
+and guard rings are the library's.
+
+| primitive | draws |
+| --- | --- |
+| `hamor::guard_ring` | a ptap or ntap ring (Activ, implant, contacts, Metal1) around a box, lv or hv |
+| `hamor::pair` | a common-centroid pair of lv or hv, pmos or nmos devices: ABBA rows, a shorted dummy at each row end, a shared well, drains, sources and gates on Metal4 trunks, a guard ring |
+| `hamor::resistor_array` | rppd segments interdigitated between two or more resistors, dummies at both ends, series or parallel grouping, terminals on Metal3 tracks, a guard ring |
+
+## Use
+
+`make` builds every signed-off cell's GDS from source into `build/gds/` and
+prints a table of the cells with their size and area.
+
+`make test` runs the project's tests, builds everything, runs the sign-off
+(`signoff run signoff/hamor.toml`) and prints the pending list and the known
+misses. `.ci/run` does the same on a fresh clone and ends with the line
+`N passed, N failed` of the project's tests.
+
+## Tools
+
+The build and the tests need Magic, KLayout (and a Python with its `klayout`
+module, taken from `PYTHON_EXE` when set), netgen and ngspice, with the PDK
+ihp-sg13g2 under `PDK_ROOT`. Sign-off is done by `signoff`, the project's
+sign-off tool. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means that everything that failed is on the pending list,
+`signoff/pending`, which no release may hold a row of.
+
+## Folders
+
+| folder | holds |
+| --- | --- |
+| hamor/ | the layout library (package `hamor`), its build driver and the GDS post-pass |
+| cells/ | each signed-off cell: its drawing script and its hand-written schematic, and the block's sizes in `hamor_vco_params.tcl` |
+| signoff/ | the sign-off configuration, the locked specification's copy and the pending list |
+| doc/ | the design review table |
+| tests/ | tcltest suites, test inputs in `cases/`, fault patches in `faults/`, and `misses` |
+| build/ | everything built; never committed |
