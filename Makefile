@@ -29,7 +29,8 @@ table: gds
 
 check:
 	@mkdir -p build/log
-	@$(MAGIC) tests/all.tcl < /dev/null 2>&1 | tee build/log/tests.log | grep -v '^\(Magic\|Starting\|Using\|WARNING: RLIMIT\|Processing\|Switching\|Sourcing\|2 Magic\|Input style\|The following\|    pblock\|Scaled\|Loading\)'
+	@$(MAGIC) tests/all.tcl < /dev/null > build/log/tests.log 2>&1; \
+		sed -n '/^tcltest /,$$p' build/log/tests.log
 	@tail -n 1 build/log/tests.log | grep -q ' 0 failed$$'
 
 signoff: gds

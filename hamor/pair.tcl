@@ -35,11 +35,11 @@ proc hamor::pair_check {parameters} {
         error "device: missing value"
     }
     set rules [device_rules [dict get $parameters device]]
-    need_number $parameters length [dict get $rules lmin] 20 "minimum gate length of [dict get $parameters device]"
+    need_number $parameters length [dict get $rules lmin] {} "minimum gate length of [dict get $parameters device]"
     need_grid $parameters length
-    need_number $parameters width 2.0 20 "four Metal3 tracks of at least 0.21 um over each finger"
+    need_number $parameters width 2.0 {} "four Metal3 tracks of at least 0.21 um over each finger"
     need_grid $parameters width
-    set rows [need_integer $parameters rows 1 16]
+    set rows [need_integer $parameters rows 1]
     set fingers [need_integer $parameters fingers 1]
     if {$fingers % 2 != 0} {
         error "fingers: $fingers must be even, each row holds two units of each device"
@@ -47,7 +47,7 @@ proc hamor::pair_check {parameters} {
     if {$fingers % (2 * $rows) != 0} {
         error "fingers: $fingers must be a multiple of 2 x rows ([expr {2 * $rows}]) for the ABBA order"
     }
-    need_integer $parameters dummy_fingers 1 16
+    need_integer $parameters dummy_fingers 1
     need_number $parameters gap 0.3 {} "Metal1 space 0.18 between the units' outer contacts, M1.b"
     need_grid $parameters gap
     need_number $parameters ring_spacing 0.6 {} "clearance to gate ends, pSD.j"
@@ -57,7 +57,8 @@ proc hamor::pair_check {parameters} {
     need_number $parameters trunk_width 0.5 {} "trunk vias"
     need_grid $parameters trunk_width
 
-    # every part of each row within 20 um of the ring, LU.a and LU.b
+    # every part of each row within 20 um of the ring, LU.a and LU.b,
+    # with the row pitch estimated on the high side as width + 2.5 um
     set width [dict get $parameters width]
     set height [expr {$rows * ($width + 2.5) + 2 * [dict get $parameters ring_spacing]}]
     if {$height / 2.0 > 19.0} {

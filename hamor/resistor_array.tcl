@@ -50,13 +50,13 @@ proc hamor::resistor_array_mirrored {resistors segments} {
 proc hamor::resistor_array_check {parameters} {
     unknown_keys $parameters [resistor_array_defaults]
     set resistors [need_integer $parameters resistors 2 8]
-    set segments [need_integer $parameters segments 1 64]
+    set segments [need_integer $parameters segments 1]
     need_choice $parameters grouping {series parallel}
     need_number $parameters width 0.5 {} "minimum rppd width, Rppd.a"
     need_grid $parameters width
     need_number $parameters length 0.5 {} "minimum SalBlock length over the body, Rppd.e"
     need_grid $parameters length
-    need_integer $parameters dummies 1 4
+    need_integer $parameters dummies 1
     need_number $parameters spacing 0.5 {} "GatPoly space with the heads' contacts, Gat.b"
     need_grid $parameters spacing
     need_number $parameters track_width 0.3 {} "Metal3 track over a via, M3.a with V2 enclosure"

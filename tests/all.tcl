@@ -1,4 +1,5 @@
 package require tcltest
+puts "tcltest [package present tcltest]"
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

@@ -25,6 +25,23 @@ test build-nokit-device {a device of another kit stops the build} -body {
     lrange [build_case nokit_pair] 0 1
 } -result {1 0}
 
+test build-redraw {a built pair, loaded from its saved cell, is redrawn by Magic's toolkit with fewer rows} -body {
+    lassign [build_case small_pair] code written
+    set folder [file join $root build test_build small_pair]
+    path search [concat [path search] $folder]
+    load small_pair
+    select top cell
+    set instance [lindex [instance list children] 0]
+    set before [instance list celldef $instance]
+    magic::gencell hamor::pair $instance rows 1
+    select top cell
+    set after [instance list celldef [lindex [instance list children] 0]]
+    pushstack $after
+    set parameters [property parameters]
+    popstack
+    list $code $written [expr {$after ne $before}] [dict get $parameters rows] [dict get $parameters fingers]
+} -result {0 1 1 1 8}
+
 # 260 ohm/sq over 1.2 um by 2.012 um effective, 17.5 ohm at each end, twice
 test rtail-resistance {one tail resistor against the hand calculation of 380.1 ohm} -body {
     set folder [file join $root build test_build ngspice]

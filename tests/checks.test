@@ -115,9 +115,13 @@ test pair-width-under {finger width just under the limit} -body {
     refused pair width 1.995
 } -returnCodes error -match glob -result {width: 1.995 is below 2.0 (four Metal3 tracks*}
 
-test pair-width-over {finger width just over the limit} -body {
-    refused pair width 20.005 rows 1 fingers 2
-} -returnCodes error -match glob -result {width: 20.005 is above 20*}
+test pair-width-latchup-limit {the widest finger of one row within 20 um of the ring} -body {
+    dict get [refused pair width 34.3 rows 1 fingers 2] width
+} -result 34.3
+
+test pair-width-latchup-over {a finger just too wide for the 20 um latch-up distance} -body {
+    refused pair width 34.305 rows 1 fingers 2
+} -returnCodes error -match glob -result {rows: 1 rows of width 34.305 put the middle row * over 20 um (LU.a, LU.b)}
 
 test pair-fingers-odd {an odd finger count} -body {
     refused pair fingers 143
