@@ -18,10 +18,7 @@ proc hamor::guard_ring_check {parameters} {
     unknown_keys $parameters [guard_ring_defaults]
     need_choice $parameters type {ptap ntap}
     need_choice $parameters voltage {lv hv}
-    if {![dict exists $parameters box]} {
-        error "box: missing value"
-    }
-    set box [dict get $parameters box]
+    set box [value_of $parameters box]
     if {[llength $box] != 4} {
         error "box: '$box' is not four numbers x1 y1 x2 y2"
     }
@@ -34,10 +31,8 @@ proc hamor::guard_ring_check {parameters} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "box: '$box' is empty, x2 must exceed x1 and y2 must exceed y1"
     }
-    need_number $parameters spacing 0.6 {} "clearance to gate ends, pSD.j"
-    need_grid $parameters spacing
-    need_number $parameters width 0.3 {} "contact 0.16 with 0.07 of Activ each side, Cnt.a and Cnt.c"
-    need_grid $parameters width
+    need_distance $parameters spacing 0.6 "clearance to gate ends, pSD.j"
+    need_distance $parameters width 0.3 "contact 0.16 with 0.07 of Activ each side"
     return $parameters
 }
 

@@ -29,11 +29,15 @@ proc hamor::device_rules {device} {
 
 # parameter checks
 
-proc hamor::need_number {parameters key {min {}} {max {}} {rule {}}} {
+proc hamor::value_of {parameters key} {
     if {![dict exists $parameters $key]} {
         error "$key: missing value"
     }
-    set value [dict get $parameters $key]
+    return [dict get $parameters $key]
+}
+
+proc hamor::need_number {parameters key {min {}} {max {}} {rule {}}} {
+    set value [value_of $parameters $key]
     if {![string is double -strict $value]} {
         error "$key: '$value' is not a number"
     }
@@ -47,10 +51,7 @@ proc hamor::need_number {parameters key {min {}} {max {}} {rule {}}} {
 }
 
 proc hamor::need_integer {parameters key {min {}} {max {}} {rule {}}} {
-    if {![dict exists $parameters $key]} {
-        error "$key: missing value"
-    }
-    set value [dict get $parameters $key]
+    set value [value_of $parameters $key]
     if {![string is integer -strict $value]} {
         error "$key: '$value' is not a whole number"
     }
@@ -58,10 +59,7 @@ proc hamor::need_integer {parameters key {min {}} {max {}} {rule {}}} {
 }
 
 proc hamor::need_choice {parameters key choices} {
-    if {![dict exists $parameters $key]} {
-        error "$key: missing value"
-    }
-    set value [dict get $parameters $key]
+    set value [value_of $parameters $key]
     if {$value ni $choices} {
         error "$key: '$value' is not one of [join $choices {, }]"
     }
@@ -76,6 +74,31 @@ proc hamor::need_grid {parameters key} {
         error "$key: $value is off the $grid um manufacturing grid"
     }
     return $value
+}
+
+# a distance on the grid, at least a rule's minimum
+proc hamor::need_distance {parameters key min rule} {
+    need_number $parameters $key $min {} $rule
+    return [need_grid $parameters $key]
+}
+
+# the guard ring of a primitive, at a spacing and width of its own
+proc hamor::need_ring {parameters} {
+    need_distance $parameters ring_spacing 0.6 "clearance to gate ends, pSD.j"
+    need_distance $parameters ring_width 0.3 "contact 0.16 with 0.07 of Activ each side"
+}
+
+# SPICE names of the toolkit's import, w and l, to the primitives' own
+proc hamor::convert_names {parameters} {
+    set converted [dict create]
+    dict for {key value} $parameters {
+        switch -nocase -- $key {
+            w {dict set converted width $value}
+            l {dict set converted length $value}
+            default {dict set converted [string tolower $key] $value}
+        }
+    }
+    return $converted
 }
 
 proc hamor::unknown_keys {parameters defaults} {
@@ -232,4 +255,12 @@ proc hamor::pin {name layer box index} {
     select area label
     port make $index
     select clear
+}
+
+# ports of a placed result as pins of the edit cell: label, port, index
+proc hamor::pins {result mapping} {
+    foreach {name port index} $mapping {
+        set info [dict get $result ports $port]
+        pin $name [dict get $info layer] [dict get $info box] $index
+    }
 }

@@ -4,14 +4,10 @@ proc hamor::pair_defaults {} {
 }
 
 proc hamor::pair_convert {parameters} {
-    set converted [dict create]
-    dict for {key value} $parameters {
-        switch -nocase -- $key {
-            w {dict set converted width $value}
-            l {dict set converted length $value}
-            nf {dict set converted fingers $value}
-            default {dict set converted [string tolower $key] $value}
-        }
+    set converted [convert_names $parameters]
+    if {[dict exists $converted nf]} {
+        dict set converted fingers [dict get $converted nf]
+        set converted [dict remove $converted nf]
     }
     return $converted
 }
@@ -35,10 +31,8 @@ proc hamor::pair_check {parameters} {
         error "device: missing value"
     }
     set rules [device_rules [dict get $parameters device]]
-    need_number $parameters length [dict get $rules lmin] {} "minimum gate length of [dict get $parameters device]"
-    need_grid $parameters length
-    need_number $parameters width 2.0 {} "four Metal3 tracks of at least 0.21 um over each finger"
-    need_grid $parameters width
+    need_distance $parameters length [dict get $rules lmin] "minimum gate length of [dict get $parameters device]"
+    need_distance $parameters width 2.0 "four Metal3 tracks of at least 0.21 um over each finger"
     set rows [need_integer $parameters rows 1]
     set fingers [need_integer $parameters fingers 1]
     if {$fingers % 2 != 0} {
@@ -48,14 +42,9 @@ proc hamor::pair_check {parameters} {
         error "fingers: $fingers must be a multiple of 2 x rows ([expr {2 * $rows}]) for the ABBA order"
     }
     need_integer $parameters dummy_fingers 1
-    need_number $parameters gap 0.3 {} "Metal1 space 0.18 between the units' outer contacts, M1.b"
-    need_grid $parameters gap
-    need_number $parameters ring_spacing 0.6 {} "clearance to gate ends, pSD.j"
-    need_grid $parameters ring_spacing
-    need_number $parameters ring_width 0.3 {} "contact 0.16 with 0.07 of Activ each side"
-    need_grid $parameters ring_width
-    need_number $parameters trunk_width 0.5 {} "trunk vias"
-    need_grid $parameters trunk_width
+    need_distance $parameters gap 0.3 "Metal1 space 0.18 between the units' outer contacts, M1.b"
+    need_ring $parameters
+    need_distance $parameters trunk_width 0.5 "trunk vias"
 
     # every part of each row within 20 um of the ring, LU.a and LU.b,
     # with the row pitch estimated on the high side as width + 2.5 um
@@ -272,4 +261,9 @@ proc hamor::pair_row_wiring {row_units tracks trunks} {
         set inset [expr {$ty2 - $ty1 >= 0.3 ? 0.05 : 0.0}]
         rect via3 [+ $tx1 0.05] [+ $ty1 $inset] [- $tx2 0.05] [- $ty2 $inset]
     }
+}
+
+# the pair's ports as pins in the order of its schematics
+proc hamor::pair_pins {result bulk} {
+    pins $result [list da da 1 db db 2 ga ga 3 gb gb 4 sa sa 5 sb sb 6 $bulk bulk 7]
 }

@@ -4,15 +4,7 @@ proc hamor::resistor_array_defaults {} {
 }
 
 proc hamor::resistor_array_convert {parameters} {
-    set converted [dict create]
-    dict for {key value} $parameters {
-        switch -nocase -- $key {
-            w {dict set converted width $value}
-            l {dict set converted length $value}
-            default {dict set converted [string tolower $key] $value}
-        }
-    }
-    return $converted
+    return [convert_names $parameters]
 }
 
 proc hamor::resistor_array_dialog {parameters} {
@@ -52,24 +44,14 @@ proc hamor::resistor_array_check {parameters} {
     set resistors [need_integer $parameters resistors 2 8]
     set segments [need_integer $parameters segments 1]
     need_choice $parameters grouping {series parallel}
-    need_number $parameters width 0.5 {} "minimum rppd width, Rppd.a"
-    need_grid $parameters width
-    need_number $parameters length 0.5 {} "minimum SalBlock length over the body, Rppd.e"
-    need_grid $parameters length
+    need_distance $parameters width 0.5 "minimum rppd width, Rppd.a"
+    need_distance $parameters length 0.5 "minimum SalBlock length over the body, Rppd.e"
     need_integer $parameters dummies 1
-    need_number $parameters spacing 0.5 {} "GatPoly space with the heads' contacts, Gat.b"
-    need_grid $parameters spacing
-    need_number $parameters track_width 0.3 {} "Metal3 track over a via, M3.a with V2 enclosure"
-    need_grid $parameters track_width
-    need_number $parameters ring_spacing 0.6 {} "clearance of the ring to the resistor heads"
-    need_grid $parameters ring_spacing
-    need_number $parameters ring_width 0.3 {} "contact 0.16 with 0.07 of Activ each side"
-    need_grid $parameters ring_width
+    need_distance $parameters spacing 0.5 "GatPoly space with the heads' contacts, Gat.b"
+    need_distance $parameters track_width 0.3 "Metal3 track over a via, M3.a with V2 enclosure"
+    need_ring $parameters
 
-    if {![dict exists $parameters order]} {
-        error "order: missing value"
-    }
-    set order [dict get $parameters order]
+    set order [value_of $parameters order]
     if {$order ne {}} {
         if {![regexp {^[A-H]+$} $order]} {
             error "order: '$order' may hold only the letters A to H"
@@ -238,4 +220,15 @@ proc hamor::resistor_array_draw {parameters} {
     units {*}$saved
     return [dict create bbox $bbox ports $ports units $units_out order $order \
         heads $heads ring [dict get $ring ring]]
+}
+
+# terminals a1 a2 b1 b2 and on, then the substrate, as pins in that order
+proc hamor::resistor_array_pins {result} {
+    set mapping {}
+    set index 0
+    foreach port [lsort [dict keys [dict get $result ports]]] {
+        if {$port eq "sub"} continue
+        lappend mapping $port $port [incr index]
+    }
+    pins $result [concat $mapping [list sub sub [incr index]]]
 }
