@@ -4,6 +4,7 @@ lappend auto_path [file join $root hamor]
 set status [catch {
     package require hamor
     hamor::check_kit [tech name]
+    hamor::check_grid [cif scale output]
     set cell $env(HAMOR_CELL)
     set script [file join $root cells $cell.tcl]
     if {[info exists env(HAMOR_SCRIPT)]} {

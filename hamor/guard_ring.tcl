@@ -65,16 +65,12 @@ proc hamor::guard_ring_draw {parameters} {
         set extent [rect nwell {*}[grow $outer $enclosure]]
     }
 
+    # tap, metal, and contacts 0.07 um inside the tap
     dict for {side area} $sides {
+        lassign $area x1 y1 x2 y2
         rect $diff {*}$area
         rect m1 {*}$area
-    }
-
-    # contacts 0.07 inside the tap on every side
-    foreach {side area} $sides {
-        lassign $area x1 y1 x2 y2
-        set cut [expr {0.07}]
-        rect $contact [+ $x1 $cut] [+ $y1 $cut] [- $x2 $cut] [- $y2 $cut]
+        rect $contact [+ $x1 0.07] [+ $y1 0.07] [- $x2 0.07] [- $y2 0.07]
     }
 
     units {*}$saved

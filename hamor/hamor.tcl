@@ -16,13 +16,22 @@ proc hamor::check_kit {name} {
     return $name
 }
 
+# Magic's internal unit must be the 5 nm grid that the kit's magicrc sets
+proc hamor::check_grid {unit} {
+    variable grid
+    if {abs($unit - $grid) > 1e-6} {
+        error "grid: Magic's internal unit is $unit um, hamor draws on $grid um; load the kit's magicrc"
+    }
+    return $unit
+}
+
 # kit rules that the primitives check against (SG13G2 layout rules)
 proc hamor::device_rules {device} {
     switch -- $device {
-        sg13_lv_pmos {return {polarity p voltage lv lmin 0.13 wmin 0.15 diff pdiff contact pdc tap nsd tapcontact nsc well nwell}}
-        sg13_lv_nmos {return {polarity n voltage lv lmin 0.13 wmin 0.15 diff ndiff contact ndc tap psd tapcontact psc well {}}}
-        sg13_hv_pmos {return {polarity p voltage hv lmin 0.40 wmin 0.15 diff hvpdiff contact hvpdc tap hvnsd tapcontact hvnsc well nwell}}
-        sg13_hv_nmos {return {polarity n voltage hv lmin 0.45 wmin 0.15 diff hvndiff contact hvndc tap hvpsd tapcontact hvpsc well {}}}
+        sg13_lv_pmos {return {polarity p voltage lv lmin 0.13 diff pdiff contact pdc}}
+        sg13_lv_nmos {return {polarity n voltage lv lmin 0.13 diff ndiff contact ndc}}
+        sg13_hv_pmos {return {polarity p voltage hv lmin 0.40 diff hvpdiff contact hvpdc}}
+        sg13_hv_nmos {return {polarity n voltage hv lmin 0.45 diff hvndiff contact hvndc}}
     }
     error "device: unknown device '$device', known are sg13_lv_pmos, sg13_lv_nmos, sg13_hv_pmos and sg13_hv_nmos"
 }

@@ -143,7 +143,7 @@ proc hamor::resistor_array_draw {parameters} {
     set ring [guard_ring_draw [dict create type ptap voltage lv box $device_box \
         spacing $ring_spacing width $ring_width]]
     lassign [dict get $ring ring] rx1 ry1 rx2 ry2
-    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    lassign [dict get $ring inner] ix1 - ix2 -
     set bbox [dict get $ring bbox]
 
     # nets of the heads, collected per side
@@ -152,8 +152,8 @@ proc hamor::resistor_array_draw {parameters} {
     foreach index [lsearch -all $segment_items *] {
         foreach side {top bottom} {
             set net [dict get $heads $index $side]
-            dict with members {
-                dict lappend $side $net $index
+            dict update members $side nets {
+                dict lappend nets $net $index
             }
         }
     }
@@ -183,8 +183,8 @@ proc hamor::resistor_array_draw {parameters} {
                 } else {
                     rect m2 [- $centre $half] $ty1 [+ $centre $half] $hy2
                 }
-                set inner [snap [- $half 0.05]]
-                rect via2 [- $centre $inner] [+ $ty1 0.05] [+ $centre $inner] [- $ty2 0.05]
+                set via_half [snap [- $half 0.05]]
+                rect via2 [- $centre $via_half] [+ $ty1 0.05] [+ $centre $via_half] [- $ty2 0.05]
                 lappend xs [- $centre $half] [+ $centre $half]
             }
             set x1 [min {*}$xs]

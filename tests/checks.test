@@ -18,6 +18,14 @@ test kit-refused {a kit that hamor does not draw for} -body {
     hamor::check_kit nokit
 } -returnCodes error -result {kit: 'nokit' is not supported, hamor draws for ihp-sg13g2 only}
 
+test grid-accepted {the kit's 5 nm internal unit} -body {
+    hamor::check_grid 0.004999999888241291
+} -result 0.004999999888241291
+
+test grid-refused {an internal unit of 10 nm, Magic without the kit's scalegrid} -body {
+    hamor::check_grid 0.01
+} -returnCodes error -match glob -result {grid: Magic's internal unit is 0.01 um*}
+
 test kit-device-refused {a device of another kit} -body {
     refused pair device nokit_pmos
 } -returnCodes error -match glob -result {device: unknown device 'nokit_pmos'*}
