@@ -92,8 +92,8 @@ proc hamor::need_distance {parameters key min rule} {
 }
 
 # the guard ring of a primitive, at a spacing and width of its own
-proc hamor::need_ring {parameters} {
-    need_distance $parameters ring_spacing 0.6 "clearance to gate ends, pSD.j"
+proc hamor::need_ring {parameters spacing_rule} {
+    need_distance $parameters ring_spacing 0.6 $spacing_rule
     need_distance $parameters ring_width 0.3 "contact 0.16 with 0.07 of Activ each side"
 }
 

@@ -27,10 +27,7 @@ proc hamor::pair_dialog {parameters} {
 
 proc hamor::pair_check {parameters} {
     unknown_keys $parameters [pair_defaults]
-    if {![dict exists $parameters device]} {
-        error "device: missing value"
-    }
-    set rules [device_rules [dict get $parameters device]]
+    set rules [device_rules [value_of $parameters device]]
     need_distance $parameters length [dict get $rules lmin] "minimum gate length of [dict get $parameters device]"
     need_distance $parameters width 2.0 "four Metal3 tracks of at least 0.21 um over each finger"
     set rows [need_integer $parameters rows 1]
@@ -43,7 +40,7 @@ proc hamor::pair_check {parameters} {
     }
     need_integer $parameters dummy_fingers 1
     need_distance $parameters gap 0.3 "Metal1 space 0.18 between the units' outer contacts, M1.b"
-    need_ring $parameters
+    need_ring $parameters "clearance to gate ends, pSD.j"
     need_distance $parameters trunk_width 0.5 "trunk vias"
 
     # every part of each row within 20 um of the ring, LU.a and LU.b,

@@ -49,7 +49,7 @@ proc hamor::resistor_array_check {parameters} {
     need_integer $parameters dummies 1
     need_distance $parameters spacing 0.5 "GatPoly space with the heads' contacts, Gat.b"
     need_distance $parameters track_width 0.3 "Metal3 track over a via, M3.a with V2 enclosure"
-    need_ring $parameters
+    need_ring $parameters "clearance of the ring to the resistor heads"
 
     set order [value_of $parameters order]
     if {$order ne {}} {
