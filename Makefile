@@ -7,7 +7,7 @@ CELLS := $(filter-out hamor_vco_params,$(basename $(notdir $(wildcard cells/hamo
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard hamor/*.tcl) hamor/extblock.py cells/hamor_vco_params.tcl
 
-.PHONY: all gds table check signoff test clean
+.PHONY: all gds table check signoff test core-benches clean
 .DELETE_ON_ERROR:
 
 all: table
@@ -46,6 +46,22 @@ test:
 	echo; echo "tests/misses:"; cat tests/misses; \
 	echo; tail -n 1 build/log/tests.log; \
 	exit $$status
+
+# the core's benches at schematic level, each corner in its own folder;
+# signoff sim exits 1 here because the spec rows wait for hamor_vco, so the figures decide
+CORNERS := tt slow_hot slow_cold fast_hot fast_cold
+CORE_BENCHES := tune loop_gain capacitance
+CORE_RUNS := $(foreach bench,$(CORE_BENCHES),$(foreach corner,$(CORNERS),build/core/$(bench).$(corner).out))
+
+core-benches: $(CORE_RUNS)
+	@cat $^
+
+build/core/%.out: cells/hamor_core.spice $(wildcard benches/*) $(wildcard models/*) $(wildcard measure/*.tcl)
+	@mkdir -p build/core
+	@signoff sim signoff/hamor.toml $(word 1,$(subst ., ,$*)) --schematic \
+		--corner $(word 2,$(subst ., ,$*)) --out build/core/sim.$* > $@.log 2>&1 || true
+	@grep -q "^$(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)): [a-z0-9_]*=" $@.log || { cat $@.log; exit 1; }
+	@sed 's/^/$(subst .,\ ,$*): /' build/core/sim.$*/spec/$(word 1,$(subst ., ,$*))/$(word 2,$(subst ., ,$*))/post.log > $@
 
 clean:
 	rm -rf build

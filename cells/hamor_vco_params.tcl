@@ -1,7 +1,22 @@
 namespace eval hamor::vco {
+    # hamor_pair and hamor_rtail still draw the first sizing; they move to the
+    # sizes in core below when the core is laid out
     variable pair {device sg13_lv_pmos width 5 length 0.13 fingers 144 rows 4 dummy_fingers 2}
 
     # 380 ohm each from two segments of 260 ohm/sq over 1.2 um by 2 um,
     # with 17.5 ohm at each end; the test rtail-resistance holds ngspice to it
     variable tail {resistors 2 segments 2 grouping series width 2.0 length 1.2 track_width 1.0}
+
+    # the core's sizes, as cells/hamor_core.spice gives them (doc/core_design.md)
+    variable core {
+        pair {device sg13_lv_pmos width 680 length 0.13 fingers 136}
+        c1 {units 2 side 24.44}
+        c_off {side 10.9}
+        c_off_bits {3 {side 12.055 switch 40} 4 {side 17.075 switch 80}}
+        bank {unit_side 3.69 units {1 2 4 3 6} switch_per_unit 3 plate_resistor {width 0.5 length 20} divider_resistor {width 0.5 length 200}}
+        varactor {w 9.6 l 0.3 nx 8}
+        tail {width 4 length 7.75 switch 200}
+        gate_bias {top {width 1 length 211} bottom {width 1 length 13.4}}
+        coil {w 12 s 2.1 d 255 nr_r 5 q 12}
+    }
 }

@@ -18,13 +18,13 @@ This table holds the findings of the design review of the architecture and of th
      - serious
      - Start-up is budgeted against the ceiling Q C_s / (2 C_tank). The upper bank bits also switch capacitance into C_off so that C_s / C_tank stays at 0.4 or more at every code, and the coil Q is taken from the drawn geometry first. The target is a loop gain of at least 1.3 at the worst case and 1.1 with the coil at 80 % Q.
      - A loop-gain bench (small-signal growth rate) at the lowest and highest codes at every corner, and the ``startup`` row.
-     - Not built yet. The loop-gain bench waits for the core at schematic level, the ``startup`` row for the phase-noise method and core benches.
+     - Covered at schematic level. The loop-gain bench (``benches/loop_gain.sp``) runs codes 0, 7, 15, 23 and 31 at every corner with the coil at 100 % and 80 % of its Q. At slow_hot it reads 1.308 at code 31 (1.127 at 80 % Q) and 1.299 at code 7, the least over the codes, in ``make core-benches``. The ``startup`` row waits for the startup bench.
    * - R2
      - The tank's capacitance budget did not close. With a 10 nH coil, code 0 at 2.04 GHz allows 1.22 pF per side, but the 720 um pair (about 1.0 pF), the off bank (0.30 pF) and the coil's oxide (0.08 pF) put code 0 at 1.86 to 1.90 GHz, and a 40 fF LSB moved 18 MHz against a 16 MHz fine range, leaving a gap at every boundary.
      - serious
      - The core issue starts with a per-side capacitance table from the models at code 0 (ss, cap_wcs) and code 31 (ff, cap_bcs), and sizes the coil, the pair and the LSB from it. The fine range is at least 1.35 times the LSB step at tt, which keeps 15 % overlap at the slow corners.
      - The capacitance table in the core's design notes, and the ``tune_high`` and ``tune_overlap`` rows.
-     - Not built yet. Waits for the core at schematic level.
+     - Covered at schematic level by the capacitance table of doc/core_design.md (``benches/capacitance.sp``) and by the tune bench at all 32 codes at every corner (``make core-benches``). The rows themselves wait for hamor_vco.
    * - R3
      - A reference set by a ratio of rhigh to rppd moves with the res corner (1.136 at res_wcs, 0.833 at res_bcs), and the kit's tc2 flattens its slope to 3 % from 27 to 125 C. ``vreg`` then spans 1.54 to 1 over the corners against a 1.26 to 1 window, so it breaks 1.5 V at slow_hot or falls to 0.94 V at fast_cold.
      - serious
@@ -48,7 +48,7 @@ This table holds the findings of the design review of the architecture and of th
      - serious
      - The tune and startup benches fail a run unless the final differential amplitude is above a floor, the envelope has settled (under 2 % change over the last 0.3 us) and the common-mode swing is under 10 % of the differential swing.
      - The ``core_pmos_shrunk`` fault, and a planted dead-oscillator waveform and an even-mode case in the measure tests.
-     - Not built yet. The measure cases wait for the core at schematic level, the fault for the block layout.
+     - The measure package's planted dead and even-mode waveforms (tests ``bench-dead``, ``bench-dead-floor`` and ``bench-even-mode`` in ``tests/measure.test``) and the tune bench's cases ``tune-dead`` and ``tune-even-mode`` in ``tests/benches.test`` fail as they must. The ``core_pmos_shrunk`` fault waits for the block layout.
    * - R7
      - The stress figure counted the drain to N-well junction, which reads 1.8 to 2.1 V at every corner and is harmless. It hid the gate-oxide case of an off bank switch, which sees about twice the plate swing from drain to gate.
      - moderate
@@ -60,7 +60,7 @@ This table holds the findings of the design review of the architecture and of th
      - moderate
      - The off plates are biased at about half of ``vreg`` from a divider switched with each bit, and the stress bench covers it.
      - The ``lv_stress`` row.
-     - Not built yet. The divider waits for the core at schematic level, the row for the block layout.
+     - The dividers are in the core's schematic (``xrd*``, ``xmd*``), driven from the bit itself. The ``lv_stress`` row waits for the stress bench and the block layout.
    * - R9
      - A 1.2 V enable cannot turn off a 3.3 V regulator without a level shifter.
      - moderate
@@ -78,13 +78,13 @@ This table holds the findings of the design review of the architecture and of th
      - moderate
      - The figure is the magnitude of the difference over the mean.
      - The ``mc_imbalance`` row.
-     - Not built yet. Waits for the block layout.
+     - ``measure::imbalance`` returns the magnitude, with tests ``imbalance-hand`` and ``imbalance-orders`` for both orders of the two sides. The ``mc_imbalance`` row waits for the mc bench and the block layout.
    * - R12
      - With a pure rppd tail the tail current spreads by 1.22 between res_bcs and res_wcs. Holding the tank power at slow_hot for phase noise then pushes the fast corners past 5 mA.
      - moderate
      - The tail current's spread over the corners is budgeted at 1.15 or less, for example with a tail or gate bias that tracks the rppd corner. The noise design point is set at slow_hot.
      - The ``supply_current`` and ``phase_noise`` rows at fast_hot and slow_hot.
-     - Not built yet. Waits for the phase-noise method and core benches.
+     - Measured, still open. The core draws 2.33 to 2.45 mA at slow_cold, 3.07 to 3.14 mA at slow_hot and 4.29 to 4.38 mA at fast_hot in the tune bench (finding K6 below). No tracking tail is built yet.
    * - R13
      - Measured from ``en`` with the regulator already up, the start-up row could only catch a dead oscillator, since the core starts in under 100 ns. The real start from off took at least about 6 us (reference 3 us, filter capacitor 3.3 us at 0.39 V/us, then a 16 us tail), so that measurement narrowed the row the specification states.
      - serious
@@ -102,13 +102,13 @@ This table holds the findings of the design review of the architecture and of th
      - serious
      - The varactor shrinks by about 10 % (w = 8.8 um, Nx = 8), and b4's tank part is trimmed like b3's until the step is at most the fine range over 1.35. K_VCO is checked at all 32 codes at both fast corners.
      - The ``kvco_max`` and ``tune_overlap`` rows.
-     - Not built yet. Waits for the core at schematic level.
+     - Covered at schematic level. The varactor is w = 9.6 um with Nx = 8, 1.4 % under the generator's clamp, and the trimmed bits keep the fine range at least 1.44 times each step at tt. The tune bench reads K_VCO at all 32 codes at every corner, 40.1 MHz/V at most (fast_cold) and 15.5 at least (slow_hot), in ``make core-benches``.
    * - R16
      - The second probe's varactor (w = 9.74 um) sits on the generator's clamp again, so the ``varactor_w_over`` fault would draw the same layout, as in R10.
      - serious
      - The varactor is drawn at w = 8.8 um with Nx = 8.
      - The ``varactor_w_over`` fault.
-     - Not built yet. Waits for the varactor in the tank passives' layout, and for the block layout's faults.
+     - The varactor is drawn later. The schematic's w = 9.6 um leaves 1.4 % under the clamp, more than the fault's 1.04 %.
    * - R17
      - With ``reg_en`` high and ``en`` low the regulator stands at a few tens of microamps, where its output pole falls to about 1.2 MHz and its phase margin to about 27 degrees. Raising ``en`` is then a load step from 0 to 4 mA.
      - moderate
@@ -132,7 +132,7 @@ This table holds the findings of the design review of the architecture and of th
      - plan change
      - The sizing is the core issue's starting point, and the tune bench runs all 32 codes in CI.
      - The tune bench at all 32 codes in CI.
-     - Not built yet. Waits for the core at schematic level.
+     - Covered at schematic level. The tune bench runs all 32 codes at every corner (``make core-benches``). The sizing moved from the probe's; doc/core_design.md gives the changes.
    * - P2
      - A regulator whose reference is filtered near 10 kHz, as 9 nV/rtHz at 1 MHz requires, settled in tens of microseconds after enable, because only the reference branch charges its filter capacitor.
      - plan change
@@ -144,7 +144,7 @@ This table holds the findings of the design review of the architecture and of th
      - plan change
      - The benches use a convergence setting that works with the kit's model as it is.
      - Every bench run at 125 C, with the kit's model unmodified in sign-off.
-     - Not built yet. Waits for the core at schematic level.
+     - Cause found and setting chosen. ``models/numerics.inc`` sets tnom to 125 C, which holds the well diode at its stated values (finding K1 below). Tests ``numerics-well-diode-stops``, ``numerics-well-diode-runs`` and ``numerics-tnom-only-the-diode``.
 
 The review of the changes also capped the coil near 7 nH per half, because at 7.5 nH per half code 0 at slow_cold falls to 1.942 GHz before any extracted capacitance.
 
@@ -203,3 +203,63 @@ Findings while drawing the primitives
      - serious
      - The pair primitive asks the generator for shorter stripes at those lengths, keeping the 0.135 um inset that the generator keeps at shorter lengths.
      - ``drc`` and ``lvs`` of hamor_pair_hv_nmos (l = 1 um) and hamor_pair_hv_pmos (l = 0.5 um).
+
+Findings from the core at schematic level
+-----------------------------------------
+
+These came from the core's schematic benches (doc/core_design.md). Severity is set here by the same scale as the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - P3's cause. The svaricap's well diode has a junction potential of 0.1 V and no temperature level of its own, so ngspice's default scaling from 27 C takes that potential below zero at 125 C. Once the well is more than about 0.2 V above the substrate the junction charge takes the logarithm of a negative number, and the first time point fails. An initial ramp of vtune (it stopped at 0.29 V), a larger gmin and gear integration all failed the same way.
+     - serious
+     - ``models/numerics.inc`` sets tnom to 125 C, which holds the diode at its stated values at every corner. Every other model in the core states its own reference temperature and is unchanged, and the coil's metal resistors carry their own model card with tnom = 27 C. The diode lies between vtune and the substrate, so it loads only the vtune source.
+     - Tests ``numerics-well-diode-stops``, ``numerics-well-diode-runs`` and ``numerics-tnom-only-the-diode``.
+   * - K2
+     - An operating point taken after a transient in the same control block, in the run after one with the pair switched off, came back with the coil holding 7.2 V at DC, and ngspice printed no warning. The transient that followed started from it.
+     - serious
+     - Every bench run starts with ``reset``, and its post-processing fails a run whose tank nodes start more than 0.1 V from ground (``measure::at_rest``).
+     - Tests ``rest-inside``, ``rest-outside`` and ``rest-bogus``, and every tune and loop-gain run.
+   * - K3
+     - The passive decay was fitted down into the simulator's floor near 1e-14 V, which made the passive rate up to 20 % slow and flattered the loop gain by up to 0.04.
+     - moderate
+     - The fit stops once the envelope falls below 1e-3 of its first value.
+     - ``benches/loop_gain.tcl``. No planted case reaches the floor yet.
+   * - K4
+     - With the C_off part on b4 alone, codes 8 to 15 were the weakest at slow_hot (1.17 at code 15 against 1.31 at code 31), because the tail resistors load the sources more where C2 is small.
+     - serious
+     - The C_off part is split between b3 and b4 in binary proportion. The least loop gain over the codes is now 1.299, at code 7.
+     - The loop-gain bench's codes 7, 15 and 23.
+   * - K5
+     - The step at b4 moves from about 13 MHz at fast_hot to 30 MHz at slow_hot, because the Colpitts branch's capacitance tends from C_s towards C1's share as gm grows. A trim set at tt alone opened a 14 MHz gap at slow_hot.
+     - serious
+     - The bits are trimmed against all five corners. The least overlap is 1.84 MHz, at slow_hot.
+     - The tune bench at every corner.
+   * - K6
+     - The core's current spreads from 2.33 mA at slow_cold to 4.38 mA at fast_hot (1.88), and by 1.43 between the two hot corners, against the 1.15 of R12. The slow_hot loop gain is gm-limited while fast_hot sits at the 4.4 mA budget, so both loop-gain targets are met with about 1 % to spare.
+     - serious
+     - Open. A gate bias that tracks the process corner, or a tail bias taken from the regulator's reference current, would let slow_hot have more current at the same fast_hot current.
+     - R12's rows, once the supply bench exists.
+   * - K7
+     - The tune bench checks settling over the last 20 ns of each 40 ns run, not over 0.3 us as the architecture's bench table says. 64 runs of 0.3 us would take about 40 minutes a corner.
+     - moderate
+     - Kept at 20 ns with a limit of 2 %. The startup bench keeps 0.3 us.
+     - Test ``tune-growing`` (3 % of growth over the window fails).
+   * - K8
+     - Code 0 at tt reaches 2.022 GHz, under the plan's 2.04 GHz, while every corner meets 1.94 GHz directly with at least 2.4 % to spare (1.987 GHz at slow_cold).
+     - moderate
+     - Open. Raising it means less fixed capacitance, which the pair and C_s need for the loop gain (K6).
+     - The tune bench at tt.
+   * - K9
+     - The tune bench takes about 4.3 minutes a corner on one core against the 2 minutes of the architecture's budget, so the re-summed CI budget reaches about 66 minutes on two cores.
+     - moderate
+     - Open. The bench does not run in CI yet, because its rows are about hamor_vco.
+     - doc/benches.md.

@@ -1,5 +1,5 @@
 package ifneeded hamor 0.1 [list apply {{dir} {
-    foreach part {hamor guard_ring pair resistor_array} {
+    foreach part {hamor guard_ring pair resistor_array spiral_model} {
         source [file join $dir $part.tcl]
     }
     package provide hamor 0.1

@@ -6,6 +6,8 @@ set root [file dirname $here]
 lappend auto_path [file join $root hamor]
 package require hamor
 namespace eval ::hamor::cell {namespace path {::tcl::mathop ::tcl::mathfunc}}
+lappend auto_path [file join $root measure]
+package require measure
 
 set log [file join $root build log tcltest.out]
 file mkdir [file dirname $log]

@@ -1,0 +1,12 @@
+inductor3 with coil_q_scale set after the include
+.include ../../models/inductor3.lib
+.param coil_q_scale = 0.8
+x1 la lb 0 inductor3
+i1 lb la dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 1.82e9 1.82e9
+echo run after
+print imag(v(la) - v(lb)) / real(v(la) - v(lb))
+.endc
+.end

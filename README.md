@@ -20,10 +20,19 @@ and guard rings are the library's.
 | `hamor::pair` | a common-centroid pair of lv or hv, pmos or nmos devices: ABBA rows, a shorted dummy at each row end, a shared well, drains, sources and gates on Metal4 trunks, a guard ring |
 | `hamor::resistor_array` | rppd segments interdigitated between two or more resistors, dummies at both ends, series or parallel grouping, terminals on Metal3 tracks, a guard ring |
 
+The core `hamor_core` exists at schematic level (`cells/hamor_core.spice`), with
+its spiral's model in `models/inductor3.lib`, and is characterised by the tune,
+loop-gain and capacitance benches in `benches/` (doc/core_design.md).
+
 ## Use
 
 `make` builds every signed-off cell's GDS from source into `build/gds/` and
 prints a table of the cells with their size and area.
+
+`make -j15 core-benches` runs the core's benches at the five corners with `signoff
+sim ... --schematic`, each corner in its own folder under `build/core/`, and
+prints their figures, in about five minutes, the time of one corner of the tune
+bench (doc/benches.md).
 
 `make test` runs the project's tests, builds everything, runs the sign-off
 (`signoff run signoff/hamor.toml`) and prints the pending list and the known
@@ -43,9 +52,12 @@ OPEN` means that everything that failed is on the pending list,
 
 | folder | holds |
 | --- | --- |
-| hamor/ | the layout library (package `hamor`), its build driver and the GDS post-pass |
+| hamor/ | the layout library (package `hamor`), its build driver, the GDS post-pass and the spiral's model values (`hamor::spiral_model`) |
+| measure/ | waveform reading and the benches' measurements (package `measure`) |
+| models/ | the spiral's SPICE model and the benches' numerical settings |
+| benches/ | one ngspice deck per bench, with its Tcl post-processing |
 | cells/ | each signed-off cell: its drawing script and its hand-written schematic, and the block's sizes in `hamor_vco_params.tcl` |
 | signoff/ | the sign-off configuration, the locked specification's copy and the pending list |
-| doc/ | the design review table |
+| doc/ | the core's design, the spiral model, the benches and the design review table |
 | tests/ | tcltest suites, test inputs in `cases/`, fault patches in `faults/`, and `misses` |
 | build/ | everything built; never committed |
