@@ -52,20 +52,6 @@ proc capacitance::between {a b fraction} {
 
 # inputs
 
-proc capacitance::read_text {procedure path} {
-    if {[catch {
-        set channel [open $path r]
-        try {
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } message]} {
-        error "$procedure: cannot read '$path': $message"
-    }
-    return $text
-}
-
 # op-CODE.txt holds one "name = value" line per quantity in SI units, as the deck's print
 # writes it. capacitors-CODE.txt is ngspice's "show c : capacitance" listing, in blocks of a
 # device line and a capacitance line. ac-CODE-drive.txt, ac-CODE-direct.txt and
@@ -76,7 +62,7 @@ proc capacitance::read_op {path} {
     variable op_names
     set values [dict create]
     set number 0
-    foreach line [split [read_text read_op $path] \n] {
+    foreach line [split [measure::read_text read_op $path] \n] {
         incr number
         if {[string trim $line] eq {}} {
             continue
@@ -102,7 +88,7 @@ proc capacitance::read_capacitors {path} {
     set values [dict create]
     set names {}
     set number 0
-    foreach line [split [read_text read_capacitors $path] \n] {
+    foreach line [split [measure::read_text read_capacitors $path] \n] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
@@ -133,7 +119,7 @@ proc capacitance::read_capacitors {path} {
 
 # nodes of each cap_cmim instance of the core, top plate first
 proc capacitance::read_mim {path} {
-    set text [regsub -all {\n\+} [read_text read_mim $path] { }]
+    set text [regsub -all {\n\+} [measure::read_text read_mim $path] { }]
     if {![regexp -nocase {\n\.subckt\s+hamor_core\s[^\n]*\n(.*?)\n\.ends} \n$text - body]} {
         error "read_mim: '$path' holds no subcircuit hamor_core"
     }

@@ -102,7 +102,7 @@ proc measure::after_text {from} {
 
 # wrdata files
 
-proc measure::read_wrdata {path} {
+proc measure::read_text {procedure path} {
     if {[catch {
         set channel [open $path r]
         try {
@@ -111,8 +111,13 @@ proc measure::read_wrdata {path} {
             close $channel
         }
     } message]} {
-        error "read_wrdata: cannot read '$path': $message"
+        error "$procedure: cannot read '$path': $message"
     }
+    return $text
+}
+
+proc measure::read_wrdata {path} {
+    set text [read_text read_wrdata $path]
     if {[string trim $text] eq {}} {
         error "read_wrdata: '$path' is empty"
     }
