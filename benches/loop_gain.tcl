@@ -55,11 +55,11 @@ proc gain {folder code scale} {
         }
         lappend rates {*}$result
     }
-    lassign $rates active frequency passive
+    lassign $rates active frequency passive passive_frequency
     if {[catch {measure::loop_gain $active $passive} result]} {
         error "code $code, coil at $scale of its Q: $result"
     }
-    return [list $result $active $passive $frequency]
+    return [list $result $active $passive $frequency $passive_frequency]
 }
 
 # the pole from the admittance, at code 31 with the coil at its stated Q
@@ -81,13 +81,14 @@ set agreement 0.10
 foreach {suffix scale} {{} 1.0 _q80 0.8} {
     set least Inf
     foreach code $codes {
-        lassign [gain $folder $code $scale] loop_gain active passive frequency
+        lassign [gain $folder $code $scale] loop_gain active passive frequency passive_frequency
         if {$code == 0 || $code == 31} {
             set name [expr {$code == 0 ? "high" : "low"}]$suffix
             puts [format "loop_gain_%s = %.3f" $name $loop_gain]
             puts [format "growth_%s_per_us = %.2f" $name [expr {$active * 1e-6}]]
             puts [format "decay_%s_per_us = %.2f" $name [expr {$passive * 1e-6}]]
             puts [format "f_small_%s_ghz = %.4f" $name [expr {$frequency * 1e-9}]]
+            puts [format "q_tank_%s = %.2f" $name [expr {acos(-1) * $passive_frequency / abs($passive)}]]
         }
         if {$loop_gain < $least} {
             set least $loop_gain

@@ -153,7 +153,7 @@ test tune-figures-reordered {the extremes at other codes and in the other order}
     }
 } -result {}
 
-test tune-missing {a run file that is not there} -body {
+test tune-file-missing {a run file that is not there} -body {
     bench_failure tune [tune_variant tune_missing {} tune-3-1.0] tune-3-1.0
 } -match glob -result {1 1 {code 3 at vtune 1.0: read_wrdata: cannot read '*tune-3-1.0.txt': *}}
 
@@ -221,6 +221,7 @@ test tune-signoff-dir {the folder given by SIGNOFF_DIR} -body {
 # code 31 grows as exp(1.3e8 t) against exp(-4.45e8 t), a loop gain of 1.292
 # code 0 grows at 2.2e8 against -5.5e8, a loop gain of 1.400
 # codes 7, 15 and 23 give 1.240, 1.3125 and 1.348, so the least is code 7's
+# the passive tanks' Q, pi f / |sigma|, is 12.00 at code 31 and 11.88 at code 0
 # at a coil Q of 80 %, code 31 decays at -0.6e8 against -5.0e8, a loop gain of 0.880
 # and code 0 grows at 0.7e8 against -6.0e8, a loop gain of 1.117
 # codes 7, 15 and 23 give 1.091, 1.075 and 1.059, so the least is code 31's
@@ -278,6 +279,8 @@ test loop-gain-figures {rates and loop gains against their hand values} -body {
         loop_gain_min_q80 0.880 0.009
         loop_gain_min_q80_code 31 0
         loop_gain_low_ac 1.292 0.013
+        q_tank_low 12.00 0.12
+        q_tank_high 11.88 0.12
     }
 } -result {}
 
