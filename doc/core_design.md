@@ -78,7 +78,17 @@ From `make core-benches` (bench `loop_gain`). Each figure is 1 + sigma / |sigma_
 | fast_hot | 1.571 | 1.466 | 1.476 | 1.413 (code 7) | 1.272 | 1.262 (code 7) |
 | fast_cold | 2.101 | 2.165 | 2.190 | 1.917 (code 7) | 1.927 | 1.760 (code 7) |
 
-At slow_hot, code 31, the passive tank decays at 945 per us at 1.607 GHz, a tank Q of 5.3, so the ceiling is 5.3 x 0.615 / 2 = 1.64 against the 1.308 measured. The coil's Q at its ports is 10.2 at 27 C for a stated series Q of 12, because the model's substrate takes a share, and 125 C takes it lower again.
+The ceiling per code and corner, Q C_s / (2 C_tank), with Q = pi f_0 / |sigma_0| printed by the same run as `q_tank_high` (code 0) and `q_tank_low` (code 31), f_0 the passive tank's own frequency with the tail switch open, and C_s / C_tank printed by the bench `capacitance` at the same corner (`c0_cs_over_ctank`, `c31_cs_over_ctank`). Every figure is from the `make core-benches` run of 2026-12-23; the table was computed from its output lines.
+
+| corner | code 0: Q | C_s / C_tank | ceiling | measured | ceiling, 80 % Q | measured, 80 % Q | code 31: Q | C_s / C_tank | ceiling | measured | ceiling, 80 % Q | measured, 80 % Q |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 5.59 | 0.711 | 1.99 | 1.812 | 1.79 | 1.647 | 6.36 | 0.624 | 1.98 | 1.747 | 1.72 | 1.527 |
+| slow_hot | 4.96 | 0.700 | 1.74 | 1.466 | 1.53 | 1.307 | 5.12 | 0.615 | 1.57 | 1.308 | 1.34 | 1.127 |
+| slow_cold | 6.56 | 0.714 | 2.34 | 2.042 | 2.14 | 1.875 | 7.65 | 0.625 | 2.39 | 2.030 | 2.09 | 1.790 |
+| fast_hot | 4.64 | 0.710 | 1.65 | 1.571 | 1.47 | 1.413 | 5.14 | 0.625 | 1.61 | 1.466 | 1.38 | 1.272 |
+| fast_cold | 6.03 | 0.725 | 2.19 | 2.101 | 2.02 | 1.944 | 7.46 | 0.635 | 2.37 | 2.165 | 2.09 | 1.927 |
+
+The Q here is the whole passive tank's (coil, bank switches, varactor, the pair's junctions with the tail open), not the coil's: the coil's Q at its ports is 10.2 at 27 C for a stated series Q of 12, because the model's substrate takes a share, and 125 C takes it lower again. The measured loop gain sits 4 to 17 % under its ceiling (at slow_hot, code 31, 1.308 against 1.57). The ceiling is the most that the feedback divider can give, at gm = w (C1 + C2); at any other gm x times that optimum the negative conductance is 2 x / (1 + x^2) of its peak. At slow_hot, code 31, C1 + C2 is 2110 + 1580 fF from the table's run and f 1.615 GHz, so the optimum is 37.4 mS against the 21.3 mS there, x = 0.57, a factor of 0.86, and 1.57 x 0.86 = 1.35 against the 1.308 measured. At code 0 the same reckoning gives x = 0.55, 0.84, and 1.74 x 0.84 = 1.46 against 1.466. The rest, a few per cent, lies in what the ceiling leaves out (the pair's output conductance, loss in the C1 and C_off path); these runs do not separate it.
 
 The targets are 1.3 at the worst case and 1.1 with the coil at 80 % of its Q. Code 31 meets both at every corner. The least over the five codes misses 1.3 by 0.001 at slow_hot, at code 7.
 
