@@ -7,7 +7,7 @@ CELLS := $(filter-out hamor_vco_params,$(basename $(notdir $(wildcard cells/hamo
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard hamor/*.tcl) hamor/extblock.py cells/hamor_vco_params.tcl
 
-.PHONY: all gds table check signoff test core-benches clean
+.PHONY: all gds table check signoff test core-benches noise-method clean
 .DELETE_ON_ERROR:
 
 all: table
@@ -50,18 +50,48 @@ test:
 # the core's benches at schematic level, each corner in its own folder;
 # signoff sim exits 1 here because the spec rows wait for hamor_vco, so the figures decide
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
-CORE_BENCHES := tune loop_gain capacitance
+CORE_BENCHES := tune loop_gain capacitance noise startup supply stress
 CORE_RUNS := $(foreach bench,$(CORE_BENCHES),$(foreach corner,$(CORNERS),build/core/$(bench).$(corner).out))
 
-core-benches: $(CORE_RUNS)
-	@cat $^
+CORE_Q80_RUNS := $(foreach bench,noise startup supply stress,build/core/$(bench).q80.out)
+
+core-benches: $(CORE_RUNS) $(CORE_Q80_RUNS)
+	@for run in $^; do cat $$run; echo "$$run: $$(tail -n 1 $$run.time)"; done
 
 build/core/%.out: cells/hamor_core.spice $(wildcard benches/*) $(wildcard models/*) $(wildcard measure/*.tcl)
 	@mkdir -p build/core
-	@signoff sim signoff/hamor.toml $(word 1,$(subst ., ,$*)) --schematic \
+	@/usr/bin/time -f "%U s user" -o $@.time signoff sim signoff/hamor.toml $(word 1,$(subst ., ,$*)) --schematic \
 		--corner $(word 2,$(subst ., ,$*)) --out build/core/sim.$* > $@.log 2>&1 || true
 	@grep -q "^$(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)): [a-z0-9_]*=" $@.log || { cat $@.log; exit 1; }
 	@sed 's/^/$(subst .,\ ,$*): /' build/core/sim.$*/spec/$(word 1,$(subst ., ,$*))/$(word 2,$(subst ., ,$*))/post.log > $@
+
+# the coil at 80 % of its stated Q, at slow_hot
+build/core/%.q80.out: cells/hamor_core.spice $(wildcard benches/*) $(wildcard models/*) $(wildcard measure/*.tcl)
+	@mkdir -p build/core
+	@/usr/bin/time -f "%U s user" -o $@.time signoff sim signoff/hamor.toml $* --schematic --corner slow_hot --at coil_q_scale=0.8 \
+		--out build/core/sim.$*.q80 > $@.log 2>&1 || true
+	@grep -q "^$* slow_hot coil_q_scale=0.8: [a-z0-9_]*=" $@.log || { cat $@.log; exit 1; }
+	@sed 's/^/$* slow_hot q80: /' build/core/sim.$*.q80/spec/$*/slow_hot_coil_q_scale_0.8/post.log > $@
+
+# the noise method's checks at tt, outside CI; each long record takes about an hour on one core
+METHOD_RUNS := static base gain wide0 wide1 wide2 shaped tone
+METHOD_static := noise_static
+METHOD_base := noise
+METHOD_gain := noise --at noise_gain=10000
+METHOD_wide0 := noise --at periods=40000 --at stream=0
+METHOD_wide1 := noise --at periods=40000 --at stream=1
+METHOD_wide2 := noise --at periods=40000 --at stream=2
+METHOD_shaped := noise --at periods=40000 --at shaped_density=100n
+METHOD_tone := noise --at periods=6000 --at tone_amplitude=20m
+
+noise-method: $(METHOD_RUNS:%=build/noise_method/%.done)
+	@tclsh benches/noise_method.tcl build/noise_method | tee build/noise_method/method.log
+
+build/noise_method/%.done: cells/hamor_core.spice benches/noise.sp benches/noise_static.sp $(wildcard models/*)
+	@mkdir -p build/noise_method
+	@signoff sim signoff/hamor.toml $(METHOD_$*) --schematic --corner tt --out build/noise_method/$* > build/noise_method/$*.log 2>&1 || true
+	@grep -q ": [a-z0-9_]*=-\?[0-9]" build/noise_method/$*.log || { cat build/noise_method/$*.log; exit 1; }
+	@touch $@
 
 clean:
 	rm -rf build

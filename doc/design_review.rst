@@ -36,31 +36,31 @@ This table holds the findings of the design review of the architecture and of th
      - serious
      - ``vreg`` noise is held to at most 9 nV/rtHz at 1 MHz by an RC filter on the reference with its pole at 50 kHz or lower, bypassed for a fixed time after enable so that start-up holds. The noise bench injects the regulator's own noise and the tail resistors' flicker noise, sized from ``.noise``.
      - A regulator noise bench (``vreg`` noise density at 1 MHz), and the ``phase_noise`` row with the regulator's sources injected.
-     - Not built yet. Waits for the phase-noise method and core benches and for the regulator.
+     - Covered for the core, open for the regulator. The noise bench (``benches/noise.sp``) counts ``vreg`` as a low-offset source at the fixture's 9 nV/rtHz times its measured sensitivity (29 to 55 MHz/V), -129.1 to -134.6 dBc/Hz over the corners, and the tail resistors' flicker from ``.noise`` (-144.1 to -153.3 dBc/Hz), in ``make core-benches`` (doc/phase_noise.md). The regulator noise bench waits for the regulator.
    * - R5
      - The noise bench alone broke the CI budget. A Welch spectrum needs about 10 us of record, which costs 58 CPU minutes a corner at the probe's 0.35 s per ns.
      - serious
      - In CI, L(1 MHz) is read from the period jitter of 500 to 2000 cycles, with the noise sources sampled at 10 to 20 ps and switched on after settling. The Welch spectrum and the Leeson fit run outside CI, and each bench states its time per corner so that the CI run ends within 60 minutes on 2 cores.
      - The measured wall time of each bench per corner, and the CI run time.
-     - Not built yet. Waits for the phase-noise method and core benches.
+     - Covered. The bench reads L(1 MHz) from about 1090 periods with 17 sources sampled at 20 ps and switched on at 30 ns, in 172 to 181 s a corner against 270 s (doc/benches.md). The Welch spectrum and the Leeson fit run in ``make noise-method`` only. The re-summed CI budget is about 46 minutes on two cores as built, and about 74 once the startup bench's runs from off are added (K13).
    * - R6
      - The startup bench passed an oscillator that never starts, because an envelope near zero at 2.5 us reaches 90 % of itself at once, so the ``core_pmos_shrunk`` fault would not be caught. It also missed an even mode started by a common-mode kick from ``en``, and a slow regulator flattered t90 (1.75 us reported against 2.30 us true).
      - serious
      - The tune and startup benches fail a run unless the final differential amplitude is above a floor, the envelope has settled (under 2 % change over the last 0.3 us) and the common-mode swing is under 10 % of the differential swing.
      - The ``core_pmos_shrunk`` fault, and a planted dead-oscillator waveform and an even-mode case in the measure tests.
-     - The measure package's planted dead and even-mode waveforms (tests ``bench-dead``, ``bench-dead-floor`` and ``bench-even-mode`` in ``tests/measure.test``) and the tune bench's cases ``tune-dead`` and ``tune-even-mode`` in ``tests/benches.test`` fail as they must. The ``core_pmos_shrunk`` fault waits for the block layout.
+     - The measure package's planted dead and even-mode waveforms (tests ``bench-dead``, ``bench-dead-floor`` and ``bench-even-mode`` in ``tests/measure.test``) and the tune bench's cases ``tune-dead`` and ``tune-even-mode`` in ``tests/benches.test`` fail as they must. The startup bench (``benches/startup.sp``) applies all three checks over the 0.3 us before ``en`` falls and takes the settled amplitude from a separate run, and its planted dead, even-mode, creeping and not-stopping starts fail in ``tests/startup.test``. The ``core_pmos_shrunk`` fault waits for the block layout.
    * - R7
      - The stress figure counted the drain to N-well junction, which reads 1.8 to 2.1 V at every corner and is harmless. It hid the gate-oxide case of an off bank switch, which sees about twice the plate swing from drain to gate.
      - moderate
      - ``lv_stress`` is the greatest of abs(Vgs), abs(Vgd), abs(Vgb) and abs(Vds) of any sg13_lv device, and the row is binding. Junction reverse bias is reported apart.
      - The ``lv_stress`` row.
-     - Not built yet. Waits for the block layout.
+     - Covered at schematic level. The stress bench (``benches/stress.sp``) prints ``lv_peak_v`` over the four terminal pairs of every sg13_lv device that the core's netlist holds, 1.29 to 1.42 V over the corners (K12), and the junctions apart as ``lv_junction_v``. The row waits for the block layout.
    * - R8
      - Each off bank bottom plate swings by about 0.55 V either way, so its bias must lie between about 0.3 V (no forward bias, switch still off) and 0.95 V (1.5 V across the switch). The block had no such level.
      - moderate
      - The off plates are biased at about half of ``vreg`` from a divider switched with each bit, and the stress bench covers it.
      - The ``lv_stress`` row.
-     - The dividers are in the core's schematic (``xrd*``, ``xmd*``), driven from the bit itself. The ``lv_stress`` row waits for the stress bench and the block layout.
+     - The dividers are in the core's schematic (``xrd*``, ``xmd*``), driven from the bit itself. The stress bench reads an off bank switch at 1.00 V (tt) to 1.08 V (fast_hot) and prints the switches apart as ``lv_peak_switch_v``. The ``lv_stress`` row waits for the block layout.
    * - R9
      - A 1.2 V enable cannot turn off a 3.3 V regulator without a level shifter.
      - moderate
@@ -84,7 +84,7 @@ This table holds the findings of the design review of the architecture and of th
      - moderate
      - The tail current's spread over the corners is budgeted at 1.15 or less, for example with a tail or gate bias that tracks the rppd corner. The noise design point is set at slow_hot.
      - The ``supply_current`` and ``phase_noise`` rows at fast_hot and slow_hot.
-     - Measured, still open. The core draws 2.33 to 2.45 mA at slow_cold, 3.07 to 3.14 mA at slow_hot and 4.29 to 4.38 mA at fast_hot in the tune bench (finding K6 below). No tracking tail is built yet.
+     - Measured, still open. The core draws 2.33 to 2.45 mA at slow_cold, 3.07 to 3.14 mA at slow_hot and 4.29 to 4.38 mA at fast_hot in the tune bench (finding K6 below), and the supply bench's greatest mean current over codes 0 and 31 is 2.40 mA at slow_cold and 4.38 mA at fast_hot. The phase noise at slow_hot misses its row (K10). No tracking tail is built yet.
    * - R13
      - Measured from ``en`` with the regulator already up, the start-up row could only catch a dead oscillator, since the core starts in under 100 ns. The real start from off took at least about 6 us (reference 3 us, filter capacitor 3.3 us at 0.39 V/us, then a 16 us tail), so that measurement narrowed the row the specification states.
      - serious
@@ -169,12 +169,12 @@ and is named in the reason of its row on the pending list.
      - The 100 kohm resistor that feeds the common gate node has about 41 nV/rtHz of thermal noise at 27 C. At 1 MHz the gate node is filtered mainly by Cgd (about 0.53 pF, a pole near 2.5 MHz), so about 38 nV/rtHz reaches the gates. A gate shift moves the tail current as much as an equal ``vreg`` shift, so at the plan's 50 MHz/V this alone gives about -117 dBc/Hz at 1 MHz against the -120 dBc/Hz row, and the noise bench's list of sources leaves the resistor out.
      - The gate bias is budgeted like ``vreg``, at most 9 nV/rtHz at 1 MHz on the gate node (about 5 kohm in all, divider included), and the noise bench injects its noise.
      - The ``phase_noise`` row.
-     - Not built yet. Waits for the core at schematic level and the noise bench.
+     - Covered at schematic level. The gate divider is 3.3 kohm Thevenin. Its density at the gate node reads 6.2 to 9.01 nV/rtHz over the corners, and the noise bench counts it whole as a low-offset source at the gate node's measured sensitivity, -131.1 to -139.5 dBc/Hz (doc/phase_noise.md). At slow_hot it is 0.1 % over the 9 nV/rtHz of C5 (K11).
    * - S2
      - The variance of single periods integrates frequency noise up to about half the carrier, so the period-jitter reading misses sources whose noise is concentrated at low offsets. A flicker corner of 1 MHz doubles the noise at 1 MHz but adds only about 0.7 % to the variance of 1000 periods, and regulator noise shaped by its 5 MHz loop is read about 20 dB low. An oscillator at -118 dBc/Hz would read -121 and pass.
      - At every corner the noise bench adds to the white-noise jitter result the 1 MHz density of each flicker, bias and regulator source, multiplied by that source's simulated frequency sensitivity.
      - The ``phase_noise`` row, and the method checks outside CI.
-     - Not built yet. Waits for the phase-noise method.
+     - Covered at schematic level. The noise bench prints the wide-band and low-offset parts apart at every corner, with ``vreg``, the gate node, the pair's flicker and the tail resistors' flicker each as density times measured sensitivity (doc/phase_noise.md). The method checks of ``make noise-method`` compare the sum with the Welch spectrum of a long run that carries a shaped source.
    * - S3
      - If the filter bypass ends with ``vreg`` 20 % low, the rest settles with the filter's 16 us time constant. At 2.5 us the amplitude still creeps by about 0.4 % over the last 0.3 us, which passes the 2 % settled check and the half-amplitude floor, so t90 is taken against a low final amplitude and reads under 2 us while the true 90 % point lies near 12 us.
      - The startup bench takes the settled amplitude from a separate run at the same corner and code, started from the regulator's converged operating point, and measures t90 from off against it.
@@ -185,6 +185,46 @@ and is named in the reason of its row on the pending list.
      - ``vreg_max_v`` is the peak over a sequence of ``reg_en`` rising, ``en`` rising, ``en`` falling and a quick ``reg_en`` restart, at every corner, and the regulator's load release is designed to the 1.5 V row.
      - The ``core_supply`` row.
      - Not built yet. Waits for the regulator.
+
+Review of the second review's fixes
+-----------------------------------
+
+One more reader checked the fixes for S1 to S4 by reading and arithmetic. Its five cases changed the architecture's phase-noise method and budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 20 12
+
+   * - id
+     - case
+     - rule for the part
+     - covered by
+     - status
+   * - C1
+     - Counting only a source's excess over white in the low-offset sum drops the gate-bias term, because period jitter sees only pi f_p / f0 of a source behind a pole at f_p (0.4 % at 100 kohm, 9 % at 5 kohm), so a design at about -116 dBc/Hz would print about -123.
+     - Sources are split by band. Wide-band sources go into the jitter transient, and band-limited or low-offset sources (gate network, ``vreg``, device and tail flicker) stay out of it and are counted whole by their sensitivity.
+     - The ``phase_noise`` row, and the shaped-source method check.
+     - Covered at schematic level. The noise bench injects only the 17 wide-band elements and counts the gate node whole, thermal and flicker, at its measured sensitivity. A long run with a shaped source on ``vreg`` reads -114.70 dBc/Hz at 1 MHz against the bench's sum of -114.32 (``make noise-method``, doc/phase_noise.md).
+   * - C2
+     - The method check compared the Welch spectrum with the white part only, and every injected source was white, so the low-offset terms and their sensitivities were never compared with a second simulation. A sensitivity off by 2 moves its term by 6 dB.
+     - A second long run adds one low-offset source in its real shape and its Welch value at 1 MHz must match the bench's sum within 1 dB. A 1 MHz tone on ``vreg`` gives a second figure for that sensitivity.
+     - ``make noise-method`` and doc/phase_noise.md.
+     - Covered. The shaped run's Welch value is 0.39 dB under the bench's sum, and the 1 MHz tone gives 0.92 of the step's sensitivity (K14), in ``make noise-method`` (doc/phase_noise.md).
+   * - C3
+     - The bench budget summed to 14 minutes a corner, not 13, and the mode sequence, the settled-amplitude run and the sensitivity runs added more, for at least 133 core-minutes before the layout checks.
+     - ``vreg_max_v`` and ``vreg_min_v`` are read from the startup runs from off, the restart runs in a regulator deck, and the table is re-summed.
+     - doc/benches.md and the CI run time.
+     - Re-summed from measured times in doc/benches.md: 92 core-minutes as built, about 149 with the startup bench's runs from off (K13). The regulator's part waits for the regulator.
+   * - C4
+     - Neither a bleeder nor a clamp holds ``vreg`` at the load release when ``en`` falls, and the ``en`` step at fast_cold dips ``vreg`` to about 1.07 V with nothing reading it.
+     - The tail switch's gate ramps over a few hundred nanoseconds, and the dip is printed as ``vreg_min_v``.
+     - The ``core_supply`` row and ``vreg_min_v``.
+     - Not built yet. Waits for the regulator. The core's tail switch is still driven by a plain inverter.
+   * - C5
+     - The 5 kohm example gives 9.1 nV/rtHz at 27 C but 10.5 at 125 C (about 11 at res_wcs), -128.2 dBc/Hz against the budget's -130.
+     - The gate network is sized for 9 nV/rtHz at 125 C and res_wcs, about 3.3 kohm nominal.
+     - The ``phase_noise`` row.
+     - Measured. The core's 3.3 kohm network reads 9.01 nV/rtHz at slow_hot (125 C, res_wcs), 0.1 % over, and 6.2 to 8.2 at the other corners, in ``make core-benches`` (K11). Its term is -138.1 dBc/Hz at slow_hot at the measured 19.5 MHz/V, 8 dB under the budget's -130 because the sensitivity is under the plan's 50 MHz/V.
 
 Findings while drawing the primitives
 -------------------------------------
@@ -247,7 +287,7 @@ These came from the core's schematic benches (doc/core_design.md). Severity is s
      - The core's current spreads from 2.33 mA at slow_cold to 4.38 mA at fast_hot (1.88), and by 1.43 between the two hot corners, against the 1.15 of R12. The slow_hot loop gain is gm-limited while fast_hot sits at the 4.4 mA budget, so both loop-gain targets are met with about 1 % to spare.
      - serious
      - Open. A gate bias that tracks the process corner, or a tail bias taken from the regulator's reference current, would let slow_hot have more current at the same fast_hot current.
-     - R12's rows, once the supply bench exists.
+     - The supply bench (``i_core_max_ma``, 2.40 to 4.38 mA over the corners), and R12's rows.
    * - K7
      - The tune bench checks settling over the last 20 ns of each 40 ns run, not over 0.3 us as the architecture's bench table says. 64 runs of 0.3 us would take about 40 minutes a corner.
      - moderate
@@ -263,3 +303,28 @@ These came from the core's schematic benches (doc/core_design.md). Severity is s
      - moderate
      - Open. The bench does not run in CI yet, because its rows are about hamor_vco.
      - doc/benches.md.
+   * - K10
+     - The core's phase noise at 1 MHz, normalised to 1.82 GHz, misses -120 dBc/Hz at four corners: -118.4 at tt, -114.6 at slow_hot, -119.3 at slow_cold and -116.5 at fast_hot, with -120.9 at fast_cold and -112.3 at slow_hot with the coil at 80 % Q. The wide-band part follows Leeson's formula with the bench's own tank power and loaded Q (0.23 mW and 4.97 at slow_hot, a noise factor of 2.7 to 3.4 dB at every corner), where the architecture's estimate took 0.4 mW and a coil Q of 10. The pair's flicker is the largest low-offset term (-122.8 to -126.5 dBc/Hz), and it puts the 40 kHz estimate at -79.5 to -83.9 dBc/Hz against the stretch row's -100.
+     - serious
+     - Open. The wide-band part at slow_hot needs about 7 dB, from a higher loaded Q (the coil's Q at its ports, the loss of the bank and C_off switches and of the varactor) and more tank power at slow_hot, which K6 ties to the current spread. The pair's flicker falls with its gate area.
+     - The noise bench at every corner (doc/phase_noise.md), and the ``phase_noise`` and ``phase_noise_40k`` rows.
+   * - K11
+     - The gate divider's noise at the gate node is 9.012 nV/rtHz at slow_hot, 0.1 % over the 9 nV/rtHz that C5 sets at 125 C and res_wcs.
+     - moderate
+     - Open. About 1 % less resistance in the divider, at the cost of about 1 % more divider current.
+     - ``gate_density_nv`` of the noise bench at slow_hot.
+   * - K12
+     - The greatest stress on an sg13_lv device is the tail switch's gate-source voltage, which is ``vreg`` itself while the switch is on: 1.418 V at both hot corners with the fixture, 82 mV under 1.5 V. The regulator probe's mismatch (1.18 % sigma) would add about 50 mV at three sigma, an estimate that no run has checked. The on C_off switch of b4 reaches 1.29 V and an off bank switch 1.08 V (fast_hot, code 0).
+     - moderate
+     - Open. R19's case at fast_hot with ``vreg`` at its three-sigma high is run once the regulator exists, and the tail switch's gate can be driven from a level above ground if it fails.
+     - The stress bench's ``lv_peak_v`` at every corner, and the ``lv_stress`` row.
+   * - K13
+     - The startup bench's two runs of 2.5 us from off, which wait for the regulator, would take about 340 s a corner at the 0.068 s per ns of the core's start runs, which with the start from ``en`` puts the bench near 440 s against its 180 s.
+     - moderate
+     - Open. A short form, such as a larger step once the envelope has settled, or a start from off that the regulator's remedies bring well under 2.5 us.
+     - doc/benches.md.
+   * - K14
+     - The frequency sensitivity to ``vreg`` from the static steps (32.6 MHz/V at tt) is 8 % over the one read from a 1 MHz tone on ``vreg`` as frequency modulation (30.0 MHz/V), so the ``vreg`` term is counted about 0.7 dB high. A likely cause, which no run has separated, is the bank plates' bias dividers, whose off-state bias follows ``vreg`` at DC but is filtered near 1 MHz.
+     - moderate
+     - Kept. The static step is the architecture's method and reads high, so the sum errs on the safe side.
+     - ``make noise-method``, the tone run (doc/phase_noise.md).

@@ -116,7 +116,14 @@ proc measure::read_text {procedure path} {
     return $text
 }
 
-proc measure::read_wrdata {path} {
+# -repeated drop takes out a row whose printed time repeats the row before, where two
+# time points closer than the printed digits round alike
+proc measure::read_wrdata {path args} {
+    set chosen [options read_wrdata $args {-repeated fail}]
+    set repeated [dict get $chosen -repeated]
+    if {$repeated ni {fail drop}} {
+        error "read_wrdata: repeated '$repeated' is not one of fail, drop"
+    }
     set text [read_text read_wrdata $path]
     if {[string trim $text] eq {}} {
         error "read_wrdata: '$path' is empty"
@@ -161,6 +168,9 @@ proc measure::read_wrdata {path} {
             lappend values $value
         }
         set time [lindex $values 0]
+        if {$rows > 0 && $time == $previous && $repeated eq "drop"} {
+            continue
+        }
         if {$rows > 0 && $time <= $previous} {
             error "read_wrdata: '$path' line $number time [lindex $fields 0] does not increase on $previous"
         }

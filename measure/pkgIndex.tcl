@@ -1,1 +1,5 @@
-package ifneeded measure 0.1 [list source [file join $dir measure.tcl]]
+package ifneeded measure 0.1 [list apply {{dir} {
+    foreach name {measure noise startup stress} {
+        source [file join $dir $name.tcl]
+    }
+}} $dir]

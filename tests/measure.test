@@ -705,3 +705,21 @@ test bench-dead-floor {a dead oscillator fails the amplitude floor} -body {
 test bench-even-mode {an even-mode oscillation fails the common-mode check} -body {
     bench_checks [file join $root tests cases osc_even_mode.data]
 } -returnCodes error -match glob -result {common_mode: common-mode swing is 100 % of the differential swing, limit 10 %}
+
+# a printed time that repeats the row before
+test wrdata-repeated-fails {a repeated time fails by default} -body {
+    measure::read_wrdata [measure_file repeated.txt "time v(out)\n1e-9 0.1\n2e-9 0.2\n2e-9 0.3\n3e-9 0.4\n"]
+} -returnCodes error -match glob -result {read_wrdata: '*repeated.txt' line 4 time 2e-9 does not increase on 2e-9}
+
+test wrdata-repeated-drop {with -repeated drop the repeat is taken out} -body {
+    set data [measure::read_wrdata [measure_file repeated.txt "time v(out)\n1e-9 0.1\n2e-9 0.2\n2e-9 0.3\n3e-9 0.4\n"] -repeated drop]
+    list [dict get $data time] [dict get $data v(out)]
+} -result {{1e-9 2e-9 3e-9} {0.1 0.2 0.4}}
+
+test wrdata-repeated-drop-decreasing {a time that falls still fails with -repeated drop} -body {
+    measure::read_wrdata [measure_file repeated.txt "time v(out)\n1e-9 0.1\n2e-9 0.2\n1.5e-9 0.3\n"] -repeated drop
+} -returnCodes error -match glob -result {read_wrdata: '*repeated.txt' line 4 time 1.5e-9 does not increase on 2e-9}
+
+test wrdata-repeated-garbled {an unknown choice fails} -body {
+    measure::read_wrdata [measure_file repeated.txt "time v(out)\n1e-9 0.1\n2e-9 0.2\n"] -repeated keep
+} -returnCodes error -result {read_wrdata: repeated 'keep' is not one of fail, drop}

@@ -1,0 +1,328 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root measure]
+package require measure
+
+set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
+
+set target 1.82e9
+set offset 1e6
+set leeson_offset 40e3
+set floor 0.2
+set settle_from 10e-9
+set step_from 12e-9
+set step_to 45e-9
+set jitter_delay 5e-9
+set floor_margin 10.0
+set left_out_limit 0.05
+set pair_share 0.01
+set tail_share 0.01
+set segment 8192
+set shaped_corner 1e6
+set fit_low 300e3
+set fit_high 10e6
+set slope_low 300e3
+set slope_high 3e6
+set leeson_high 30e6
+
+namespace eval noise {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+}
+
+# the sizing run's "name = value" lines
+proc noise::sizing {path} {
+    set text [measure::read_text sizing $path]
+    set values [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)} $line - name value]} {
+            error "[file tail $path]: line '$line' is not name = value"
+        }
+        if {[catch {measure::need_finite sizing $name $value} message]} {
+            error "[file tail $path]: $message"
+        }
+        dict set values $name $value
+    }
+    set wanted {code vtune noise_gain sample coil_q_scale pair_current tail_resistance
+        vreg_density noise_on shaped_density tone_amplitude temperature stream left_out_share pair_flicker gate_density tail_total}
+    for {set k 1} {$k <= 17} {incr k} {
+        lappend wanted density_$k
+    }
+    foreach name $wanted {
+        if {![dict exists $values $name]} {
+            error "[file tail $path]: $name is missing"
+        }
+    }
+    return $values
+}
+
+proc noise::difference {data} {
+    lmap p [dict get $data v(outp)] n [dict get $data v(outn)] {expr {$p - $n}}
+}
+
+# rising crossings of the differential output between from and to
+proc noise::rises {data from to} {
+    set times [dict get $data time]
+    lmap time [measure::crossings $times [difference $data] -from $from] {
+        expr {$time <= $to ? $time : [continue]}
+    }
+}
+
+proc noise::frequency {data from to} {
+    set rises [rises $data $from $to]
+    if {[llength $rises] < 20} {
+        error "[llength $rises] rising crossings between $from s and $to s, fewer than 20"
+    }
+    expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}
+}
+
+# the checks every oscillating run passes, on the window up to settle_to
+proc noise::oscillating {data settle_from settle_to floor} {
+    set times [dict get $data time]
+    set outp [dict get $data v(outp)]
+    set outn [dict get $data v(outn)]
+    measure::at_rest $outp 0.1
+    measure::at_rest $outn 0.1
+    set envelope [lmap {time amplitude} [measure::envelope $times [difference $data] -from $settle_from] {
+        expr {$time <= $settle_to ? [list $time $amplitude] : [continue]}
+    }]
+    set envelope [concat {*}$envelope]
+    measure::settled $envelope [expr {$settle_to - $settle_from - 2e-9}] 0.02
+    set amplitude [lindex $envelope end]
+    measure::amplitude_floor $amplitude $floor
+    measure::common_mode $times $outp $outn 0.10 -from $settle_from
+    return $amplitude
+}
+
+proc noise::read {folder name args} {
+    set path [file join $folder $name]
+    if {[catch {measure::read_wrdata $path {*}$args} data]} {
+        error "$name: $data"
+    }
+    return $data
+}
+
+set sizing [noise::sizing [file join $folder sizing.txt]]
+set gain [dict get $sizing noise_gain]
+if {[dict get $sizing left_out_share] > $left_out_limit} {
+    error [format "the injected sources leave out %.1f %% of the tank's noise at the target, over %.0f %%" \
+        [expr {100 * [dict get $sizing left_out_share]}] [expr {100 * $left_out_limit}]]
+}
+set gain_db [expr {10 * log10($gain)}]
+set pair_current [dict get $sizing pair_current]
+
+# wide-band part from the period jitter
+# the sources' 20 ps breakpoints leave time points closer than the printed digits
+set jitter [noise::read $folder jitter.txt -repeated drop]
+set noise_on [dict get $sizing noise_on]
+if {[catch {
+    set amplitude [noise::oscillating $jitter $settle_from $noise_on $floor]
+    set rises [noise::rises $jitter [expr {$noise_on + $jitter_delay}] Inf]
+    set jitter_figures [measure::period_jitter $rises]
+} message]} {
+    error "jitter.txt: $message"
+}
+set f0 [dict get $jitter_figures frequency]
+# K comes off c before the reading, so that the Lorentzian check sees the real oscillator
+set wide [measure::jitter_level [expr {[dict get $jitter_figures c] / $gain}] $f0 $offset]
+
+# the passive tank's resistance and loaded Q at its resonance
+set tank [noise::read $folder tank.txt]
+if {[catch {measure::resonance [dict get $tank frequency] [dict get $tank conductance] [dict get $tank susceptance]} resonance]} {
+    error "tank.txt: $resonance"
+}
+set tank_resistance [expr {1.0 / [dict get $resonance conductance]}]
+set q_loaded [expr {acos(-1) * [dict get $resonance frequency] * [dict get $resonance slope] / [dict get $resonance conductance]}]
+set tank_power [expr {$amplitude ** 2 / (2 * $tank_resistance)}]
+
+# static steps
+set step_names {base vreg-up vreg-down gate-up gate-down pair-up pair-down tail-up tail-down}
+foreach name $step_names {
+    set data [noise::read $folder step-$name.txt]
+    if {[catch {
+        noise::oscillating $data $settle_from $step_to $floor
+        set frequency($name) [noise::frequency $data $step_from $step_to]
+        set times [dict get $data time]
+        set gate($name) [measure::mean $times [dict get $data v(x1.gate)] -from $step_from]
+        set vreg($name) [measure::mean $times [dict get $data v(vreg)] -from $step_from]
+    } message]} {
+        error "step-$name.txt: $message"
+    }
+    if {$name eq "base"} {
+        set base_rises [noise::rises $data $step_from Inf]
+    }
+}
+
+# the simulator's own period jitter against the injected one
+set floor_figures [measure::period_jitter $base_rises]
+set floor_db [expr {10 * log10([dict get $floor_figures c] / [dict get $jitter_figures c])}]
+if {$floor_db > -$floor_margin} {
+    error "the period jitter without injection is only [format %.1f [expr {-$floor_db}]] dB under the injected one, less than $floor_margin dB"
+}
+
+proc pair_of {name} {
+    global frequency
+    list $frequency($name-down) $frequency($name-up)
+}
+set curvature 0
+foreach name {vreg gate pair tail} {
+    lassign [pair_of $name] down up
+    if {$up == $down} {
+        error "$name: the steps up and down give the same frequency, [format %.6g $up] Hz"
+    }
+    set bend [expr {abs($up + $down - 2 * $frequency(base)) / abs($up - $down)}]
+    set curvature [expr {max($curvature, $bend)}]
+}
+
+set sensitivity(vreg) [measure::sensitivity [list $vreg(vreg-down) $vreg(vreg-up)] [pair_of vreg]]
+set sensitivity(gate) [measure::sensitivity [list $gate(gate-down) $gate(gate-up)] [pair_of gate]]
+
+# both devices and both resistors were stepped together, so one takes half the shift
+set current_step [expr {$pair_share * $pair_current}]
+set sensitivity(pair) [expr {[measure::sensitivity [list -$current_step $current_step] [pair_of pair]] / 2}]
+set current_step [expr {$tail_share * $pair_current}]
+set sensitivity(tail) [expr {[measure::sensitivity [list -$current_step $current_step] [pair_of tail]] / 2}]
+
+# low-offset part, each source counted whole at 1 MHz
+set tail_flicker [expr {[dict get $sizing tail_total] - [dict get $sizing density_5]}]
+if {$tail_flicker <= 0} {
+    error "the tail resistor's density at 1 MHz is not above its white density"
+}
+set density(vreg) [dict get $sizing vreg_density]
+set density(gate) [dict get $sizing gate_density]
+set density(pair) [expr {sqrt([dict get $sizing pair_flicker])}]
+set density(tail) [expr {sqrt($tail_flicker)}]
+set two [expr {10 * log10(2)}]
+foreach name {vreg gate pair tail} {
+    if {[catch {measure::low_offset_level $sensitivity($name) $density($name) $offset} level]} {
+        error "$name: $level"
+    }
+    set term($name) [expr {$level + ($name in {pair tail} ? $two : 0)}]
+}
+set low [measure::level_sum [list $term(vreg) $term(gate) $term(pair) $term(tail)]]
+set total [measure::level_sum [list $wide $low]]
+
+# at 40 kHz white terms rise as 1/df^2 and flicker terms as 1/df^3
+set ratio [expr {$offset / $leeson_offset}]
+set white_40k [measure::level_sum [list $wide $term(vreg) $term(gate)]]
+set flicker_40k [measure::level_sum [list $term(pair) $term(tail)]]
+set at_40k [measure::level_sum [list [expr {$white_40k + 20 * log10($ratio)}] [expr {$flicker_40k + 30 * log10($ratio)}]]]
+set corner [expr {$offset * 10 ** (($flicker_40k - $wide) / 10)}]
+
+# the method checks on a long record, read from the same crossings
+set periods [expr {[llength $rises] - 1}]
+set long [expr {$periods >= 2 * $segment}]
+if {$long} {
+    set phase [measure::phase_spectrum $rises $segment]
+    set spectrum [lmap {offset level} [dict get $phase spectrum] {list $offset [expr {$level - $gain_db}]}]
+    set spectrum [concat {*}$spectrum]
+    set welch_1mhz [measure::band_level $spectrum 0.8e6 1.25e6]
+    set slope [measure::slope $spectrum $slope_low $slope_high]
+    set fit [measure::leeson_fit $spectrum $f0 $q_loaded $slope_low $leeson_high]
+    set fit_band [measure::leeson_fit $spectrum $f0 $q_loaded $slope_low $slope_high]
+    set temperature [expr {[dict get $sizing temperature] + 273.15}]
+    set noise_factor [measure::leeson_factor [dict get $fit level] $tank_power $temperature]
+}
+
+# a shaped source on vreg: the record's spectrum fitted as a white part and the
+# source's own shape, against the white part from the jitter and the source's term
+set shaped [dict get $sizing shaped_density]
+if {$shaped > 0} {
+    if {!$long} {
+        error "the shaped source needs a record of more than [expr {2 * $segment}] periods"
+    }
+    proc shaped_term {offset} {
+        global sensitivity shaped shaped_corner
+        set density [expr {$shaped / sqrt(1 + ($offset / $shaped_corner) ** 2)}]
+        expr {($sensitivity(vreg) * $density) ** 2 / (2.0 * $offset ** 2)}
+    }
+    proc white_term {offset} {
+        global wide
+        expr {10 ** ($wide / 10) * (1e6 / $offset) ** 2}
+    }
+    lassign {0.0 0.0 0.0 0.0 0.0} ww wr rr wm rm
+    foreach {offset level} $spectrum {
+        if {$offset < $fit_low || $offset > $fit_high} {
+            continue
+        }
+        set w [white_term $offset]
+        set r [shaped_term $offset]
+        set m [expr {10 ** ($level / 10)}]
+        set weight [expr {1.0 / ($w + $r) ** 2}]
+        set ww [expr {$ww + $weight * $w * $w}]
+        set wr [expr {$wr + $weight * $w * $r}]
+        set rr [expr {$rr + $weight * $r * $r}]
+        set wm [expr {$wm + $weight * $w * $m}]
+        set rm [expr {$rm + $weight * $r * $m}]
+    }
+    set determinant [expr {$ww * $rr - $wr * $wr}]
+    set white_scale [expr {($wm * $rr - $rm * $wr) / $determinant}]
+    set shaped_scale [expr {($rm * $ww - $wm * $wr) / $determinant}]
+    if {$shaped_scale <= 0} {
+        error "the record shows no part of the shaped source's shape"
+    }
+    set predicted [expr {10 * log10([white_term 1e6] + [shaped_term 1e6])}]
+    set read [expr {10 * log10($white_scale * [white_term 1e6] + $shaped_scale * [shaped_term 1e6])}]
+    set shaped_level [expr {10 * log10([shaped_term 1e6])}]
+}
+
+# a tone on vreg read as frequency modulation
+set tone [dict get $sizing tone_amplitude]
+if {$tone > 0} {
+    set tone_sensitivity [expr {[measure::tone_deviation $rises 1e6] / $tone}]
+}
+
+proc show {name value format} {
+    puts [format "%s = $format" $name $value]
+}
+show pn_1mhz_dbc [measure::normalised $total $f0 $target] %.2f
+show pn_40khz_dbc [measure::normalised $at_40k $f0 $target] %.2f
+show pn_wide_1mhz_dbc [measure::normalised $wide $f0 $target] %.2f
+show pn_low_offset_1mhz_dbc [measure::normalised $low $f0 $target] %.2f
+foreach name {vreg gate pair tail} {
+    show pn_${name}_1mhz_dbc [measure::normalised $term($name) $f0 $target] %.2f
+}
+show flicker_corner_khz [expr {$corner * 1e-3}] %.1f
+show f0_ghz [expr {$f0 * 1e-9}] %.5f
+show code [dict get $sizing code] %d
+show vtune_v [dict get $sizing vtune] %.4f
+show amplitude_v $amplitude %.4f
+show coil_q_scale [dict get $sizing coil_q_scale] %.3f
+show stream [dict get $sizing stream] %d
+show noise_gain_db $gain_db %.1f
+show noise_on_ns [expr {$noise_on * 1e9}] %.3f
+show jitter_periods [dict get $jitter_figures count] %d
+show numerical_floor_db $floor_db %.1f
+show left_out_pct [expr {100 * [dict get $sizing left_out_share]}] %.2f
+show k_vreg_mhz_v [expr {$sensitivity(vreg) * 1e-6}] %.3f
+show k_gate_mhz_v [expr {$sensitivity(gate) * 1e-6}] %.3f
+show k_pair_mhz_ma [expr {$sensitivity(pair) * 1e-9}] %.4f
+show k_tail_mhz_ma [expr {$sensitivity(tail) * 1e-9}] %.4f
+show step_curvature $curvature %.3f
+show gate_density_nv [expr {$density(gate) * 1e9}] %.3f
+show vreg_density_nv [expr {$density(vreg) * 1e9}] %.3f
+show pair_flicker_pa [expr {$density(pair) * 1e12}] %.3f
+show tail_flicker_pa [expr {$density(tail) * 1e12}] %.3f
+if {$long} {
+    show welch_1mhz_dbc [measure::normalised $welch_1mhz $f0 $target] %.2f
+    show welch_slope_db_dec $slope %.2f
+    show leeson_1mhz_dbc [measure::normalised [dict get $fit at] $f0 $target] %.2f
+    show leeson_deviation_db [dict get $fit_band deviation] %.2f
+    show leeson_factor_db $noise_factor %.2f
+    show welch_against_jitter_db [expr {$welch_1mhz - $wide}] %.2f
+    show leeson_against_jitter_db [expr {[dict get $fit at] - $wide}] %.2f
+} else {
+    puts "welch: not read, the record holds $periods periods, fewer than [expr {2 * $segment}]"
+}
+show tank_resistance_ohm $tank_resistance %.1f
+show q_loaded $q_loaded %.2f
+show tank_power_mw [expr {$tank_power * 1e3}] %.4f
+if {$shaped > 0} {
+    show shaped_term_1mhz_dbc $shaped_level %.2f
+    show shaped_sum_1mhz_dbc $predicted %.2f
+    show shaped_welch_1mhz_dbc $read %.2f
+    show shaped_against_sum_db [expr {$read - $predicted}] %.2f
+    show shaped_sensitivity_ratio [expr {sqrt($shaped_scale)}] %.3f
+}
+if {$tone > 0} {
+    show k_vreg_tone_mhz_v [expr {$tone_sensitivity * 1e-6}] %.3f
+    show tone_against_step [expr {$tone_sensitivity / $sensitivity(vreg)}] %.3f
+}

@@ -1,0 +1,68 @@
+hamor core startup bench
+x1 vreg en b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
+
+* fixture for the regulator, already up, its slope at about +1.2 mV/K
+bvreg vreg 0 v = 1.30 + 1.2m * (temper - 27)
+
+vcoilq coil_q 0 dc {coil_q_scale}
+
+* warm 0 is the start from en, warm 1 the settled-amplitude run with en high throughout
+.param warm = 0
+.param c_side = 1.25p
+
+* en rises at 10 ns and falls at 0.5 us
+ven en 0 pulse({1.2 * warm} 1.2 10n 100p 100p 489.9n 1)
+vb0 b0 0 dc 1.2
+vb1 b1 0 dc 1.2
+vb2 b2 0 dc 1.2
+vb3 b3 0 dc 1.2
+vb4 b4 0 dc 1.2
+vvt vtune 0 dc 0.2
+cloadp outp 0 20f
+cloadn outn 0 20f
+
+* the start's only seed is the rms thermal charge sqrt(k T C) at 10 ns, with C the differential
+* tank capacitance, half the per-side total in the capacitance table of the core design notes
+* (about 1.25 pF at code 31 and 0.91 pF at code 0). The pulse of vseed holds 100 ps at 1 V.
+vseed seed 0 pulse(0 {1 - warm} 10n 10p 10p 90p 1)
+bseed outp outn i = v(seed) * sqrt(1.380649e-23 * (temper + 273.15) * {c_side / 2}) / 100p
+
+* differential charge of 0.4 pC on the operating point
+ikick outp outn pulse(0 {2m * warm} 0 10p 10p 200p 1)
+
+* the start from off waits for the regulator, so these runs are the start from en alone.
+* Both runs step at most 5 ps, so that their amplitudes compare.
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 31 0
+  foreach warm 1 0
+    let code = $code
+    let warm = $warm
+    if code = 31
+      alterparam c_side = 1.25p
+    else
+      alterparam c_side = 0.91p
+    end
+    alterparam warm = $warm
+    reset
+    let volt = 1.2 * code / 31
+    alter vb0 dc = $&volt
+    alter vb1 dc = $&volt
+    alter vb2 dc = $&volt
+    alter vb3 dc = $&volt
+    alter vb4 dc = $&volt
+    let tune = 1.0 - 0.8 * code / 31
+    alter vvt dc = $&tune
+    if warm = 1
+      tran 5p 100n 0 5p
+      wrdata settled-{$code}.txt v(outp) v(outn)
+    else
+      tran 5p 600n 0 5p
+      wrdata start-{$code}.txt v(outp) v(outn) v(coil_q)
+    end
+    destroy all
+  end
+end
+.endc
+.end

@@ -22,7 +22,8 @@ and guard rings are the library's.
 
 The core `hamor_core` exists at schematic level (`cells/hamor_core.spice`), with
 its spiral's model in `models/inductor3.lib`, and is characterised by the tune,
-loop-gain and capacitance benches in `benches/` (doc/core_design.md).
+loop-gain, capacitance, noise, startup, supply and stress benches in `benches/`
+(doc/core_design.md, doc/phase_noise.md, doc/benches.md).
 
 ## Use
 
@@ -30,9 +31,14 @@ loop-gain and capacitance benches in `benches/` (doc/core_design.md).
 prints a table of the cells with their size and area.
 
 `make -j15 core-benches` runs the core's benches at the five corners with `signoff
-sim ... --schematic`, each corner in its own folder under `build/core/`, and
-prints their figures, in about five minutes, the time of one corner of the tune
-bench (doc/benches.md).
+sim ... --schematic`, and the noise, startup, supply and stress benches again at
+slow_hot with the coil at 80 % of its Q, each run in its own folder under
+`build/core/`, and prints their figures with each run's CPU time beside it
+(doc/benches.md).
+
+`make -j8 noise-method` runs the phase-noise method's checks at tt, outside CI,
+into `build/noise_method/`, and prints their figures (doc/phase_noise.md). Its
+long records take about an hour each on one core.
 
 `make test` runs the project's tests, builds everything, runs the sign-off
 (`signoff run signoff/hamor.toml`) and prints the pending list and the known

@@ -7,32 +7,62 @@ Each bench is an ngspice deck in `benches/` with its post-processing in Tcl besi
 | tune | 64 runs of 40 ns, 4 ps maximum step | each code at vtune 0.2 and 1.0 V from its operating point and a 0.4 pC differential kick; the frequency over 40 periods after 12 ns | f_low_ghz, f_high_ghz, overlap_min_mhz, kvco_min_mhz_v, kvco_max_mhz_v, amplitude_min_v, i_core_max_ma, i_core_min_ma |
 | loop_gain | 20 runs of 25 ns, 4 ps maximum step, and 2 AC runs | codes 0, 7, 15, 23 and 31, the pair on and off, the coil at 100 % and 80 % of its Q, from a 2 aC kick; at code 31 the pole also from the differential admittance, which must give a loop gain within 10 % of the growth's excess over 1 | loop_gain_high, loop_gain_low and loop_gain_min, each also at 80 % Q, with the rates behind them, and loop_gain_low_ac |
 | capacitance | two operating points and their AC runs | the per-side capacitance of every element at codes 0 and 31 | c0_* and c31_* |
+| noise | 7 search runs of 28 ns, `.op`, `.noise` and AC sizing, one tank AC sweep, one run of 0.63 us with 17 injected sources, 9 step runs of 45 to 72 ns | the code and vtune nearest 1.82 GHz, the wide-band part from the period jitter of about 1090 periods and the low-offset part from each source's sensitivity (doc/phase_noise.md) | pn_1mhz_dbc, pn_40khz_dbc, the two parts and each low-offset term, the sensitivities and densities behind them |
+| startup | per code (31 and 0), one start of 0.6 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` rises at 10 ns and falls at 0.5 us; t90 against the settled run's amplitude | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max |
+| supply | codes 0 and 31 at vtune 0.6 V, `vreg` at its fixture value and 50 mV either side, 40 ns each | the mean current drawn from the fixture after 12 ns, and the pushing at `vreg` as the least-squares slope of the frequency | i_core_max_ma, i_core_code0_ma, i_core_code31_ma, push_vreg_mhz_v and its two codes |
+| stress | codes 0 and 31 at vtune 0.2 and 1.0 V, 40 ns each | every sg13_lv device that the core's netlist holds, its terminal voltages from 12 ns on | lv_peak_v, lv_peak_switch_v (bank and C_off switches), lv_junction_v (drain and source junctions, apart) |
 
-A tune or loop-gain run fails, and so does the bench, when a tank node starts more than 0.1 V from ground (a failed operating point, finding K2 of doc/design_review.rst), or when its common-mode swing is 10 % of the differential swing or more. A tune run also fails when its envelope changes by 2 % or more over its last 20 ns, or when its differential amplitude ends under 0.2 V. The settling window is 20 ns and not the architecture's 0.3 us (K7). The 0.2 V floor is a third of the least amplitude the bench reads at any corner (0.454 V at slow_hot), until the characterisation gives a floor for each corner and code.
+The noise, startup, supply and stress benches also run at slow_hot with the coil at 80 % of its Q (`--at coil_q_scale=0.8`), and each prints the scale it ran with. A tune or loop-gain run fails, and so does the bench, when a tank node starts more than 0.1 V from ground (a failed operating point, finding K2 of doc/design_review.rst), or when its common-mode swing is 10 % of the differential swing or more. A tune run also fails when its envelope changes by 2 % or more over its last 20 ns, or when its differential amplitude ends under 0.2 V. The settling window is 20 ns and not the architecture's 0.3 us (K7). The 0.2 V floor is a third of the least amplitude the bench reads at any corner (0.454 V at slow_hot), until the characterisation gives a floor for each corner and code.
+
+A startup run also fails when its envelope changes by 2 % or more over the 0.3 us before `en` falls, when its amplitude there is under 0.2 V or more than 2 % from the settled run's, or when the tank has not fallen under 5 % of that amplitude by the end. A noise run fails when the sources left out hold more than 5 % of the tank's noise, or when the period jitter without injection is less than 10 dB under the injected one. A stress run fails when a terminal node of any sg13_lv device is missing from its file.
+
+## Cross-checks
+
+Each kind of figure that `signoff` does not simulate again is held once against a hand figure or a second simulation, from the `make core-benches` run of 2026-12-23.
+
+| figure | against | result |
+| --- | --- | --- |
+| `lv_peak_v` at the hot corners | the tail switch's gate-source is `vreg` itself, 1.30 V + 1.2 mV/K x 98 K = 1.4176 V | 1.418 V at slow_hot and fast_hot |
+| `i_core_code0_ma`, `i_core_code31_ma` at tt | the tune bench's mean currents at vtune 0.2 and 1.0 V, a second simulation at other vtune | 3.240 and 3.212 mA inside the tune bench's 3.17 to 3.27 mA |
+| `push_vreg_mhz_v` at tt | the noise bench's static `vreg` step at code 12 | 32.6 MHz/V at code 12, between 28.8 (code 31) and 39.5 MHz/V (code 0) |
+| `t90_warm_us` at tt | pure exponential growth at the loop-gain bench's small-signal rate at code 31 (`growth_low_per_us`, 584 per us), from the seed sqrt(k T / 0.625 pF) = 81 uV to 90 % of 0.883 V | 15.7 ns by hand against 23.5 ns; the rest is the tail switch's turn-on and the slower growth near full swing |
+| `pn_wide_1mhz_dbc` | Leeson's formula with the bench's tank power and loaded Q and a noise factor of 3 dB, the architecture's figure | the noise factor that fits is 2.7 to 3.4 dB at every corner (doc/phase_noise.md) |
+| the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks |
 
 ## Wall time
 
-Measured in `make core-benches` with the five corners of each bench running side by side, one ngspice thread each, as the user time of each corner's `signoff sim`.
+Measured in `make -j3 core-benches` on 2026-12-23, as the user time of each run's `signoff sim` (ngspice and the post), which the target writes beside each run's figures. The machine ran five of the noise method's long records beside it.
 
-| bench | tt | slow_hot | slow_cold | fast_hot | fast_cold | budget per corner |
-| --- | --- | --- | --- | --- | --- | --- |
-| tune | 257 s | 259 s | 268 s | 258 s | 256 s | 120 s |
-| loop_gain | 41 s | 38 s | 42 s | 39 s | 42 s | none in the first budget |
-| capacitance | 1.9 s | 2.4 s | 2.1 s | 2.2 s | 2.2 s (wall) | none in the first budget |
+| bench | tt | slow_hot | slow_cold | fast_hot | fast_cold | slow_hot, 80 % Q | budget per corner |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tune | 234 s | 234 s | 236 s | 231 s | 233 s | | 120 s |
+| noise | 173 s | 173 s | 175 s | 180 s | 181 s | 172 s | 270 s |
+| startup | 100 s | 97 s | 100 s | 99 s | 99 s | 95 s | 180 s |
+| supply | 23 s | 22 s | 23 s | 24 s | 24 s | 23 s | 90 s |
+| stress | 21 s | 20 s | 21 s | 21 s | 22 s | 21 s | 120 s with drift |
+| loop_gain | 36 s | 35 s | 37 s | 36 s | 38 s | | none in the first budget |
+| capacitance | 1.9 s | 1.8 s | 1.7 s | 1.7 s | 1.8 s | | none in the first budget |
 
-The tune bench is more than twice its budget. Its rows are about `hamor_vco`, so it does not run in CI yet (`signoff run` reports each row as not measured), and neither do the other two.
+The startup bench holds only the start from `en`. The two runs of 2.5 us from off wait for the regulator; at the 0.068 s per ns that the start runs take, they would add about 340 s a corner for the core alone, over the bench's 180 s. The tune bench is still about twice its budget (K9). None of these benches runs in CI yet, because every row of the specification is about `hamor_vco`.
 
 ## CI budget
 
-Re-summed with the measured tune and loop-gain times and the architecture's first figures for the benches not built yet (supply 1.5, startup 3, noise 4.5, stress and drift 2 minutes a corner, mc 8 minutes at tt):
+Re-summed from the measured times above (the mean over the corners), with the architecture's first figures for what is not built (drift, the rest of 2 minutes shared with stress, and mc, 8 minutes at tt):
 
 | part | core-minutes |
 | --- | --- |
-| five corners, 16.1 minutes each | 80.5 |
+| tune, five corners at 3.9 minutes | 19.5 |
+| noise, five corners at 2.9 minutes | 14.7 |
+| startup from `en`, five corners at 1.6 minutes | 8.2 |
+| supply, five corners at 0.39 minutes | 1.9 |
+| stress, five corners at 0.35 minutes | 1.8 |
+| drift, five corners at 1.6 minutes | 8.2 |
 | mc at tt | 8 |
-| fault core_pmos_shrunk, startup at five corners | 15 |
-| fault msb_mim_open, tune at five corners | 21.5 |
-| fault pass_shorted, supply at five corners | 7.5 |
-| total | 132.5 |
+| fault core_pmos_shrunk, startup at five corners | 8.2 |
+| fault msb_mim_open, tune at five corners | 19.5 |
+| fault pass_shorted, supply at five corners | 1.9 |
+| total as built | 92.0 |
+| startup from off, two runs of 2.5 us, in the rows and in the fault | 56.7 |
+| total with the start from off | 148.6 |
 
-That is about 66 minutes on two cores before the build and the layout checks, against the 60 minutes of the whole CI run. The tune bench's short form has to come down to about 2 minutes a corner before it runs in CI (K9). A shorter run after a kick matched to each corner's amplitude, or a 5 ps step, are the first things to try.
+As built that is about 46 minutes on two cores before the build and the layout checks. With the start from off at the core's present speed it is about 74 minutes, over the 60 minutes of the whole CI run. The startup bench's runs from off and the tune bench need short forms before the block's benches run in CI (K9, K13).

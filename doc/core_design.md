@@ -111,7 +111,8 @@ The amplitude is the differential one, and the current is the mean drawn from th
 - The least loop gain over the codes at slow_hot is 1.299 at code 7 against 1.3, and every loop-gain and current figure sits within about 1 % of its target, because the current spreads by 1.88 over the corners (K6). The proposed change is a gate bias that tracks the process, or a tail referred to the regulator's reference current, so that slow_hot gets about 15 % more current at the same fast_hot current.
 - Code 0 at tt is 2.022 GHz against the plan's 2.04 GHz (K8), which leaves 2.4 % for layout at slow_cold.
 - The tune bench takes 4.3 minutes a corner against its 2 minutes (K9, doc/benches.md).
-- The regulator, the phase noise, the start-up and the stress figures are not simulated here.
+- The phase noise misses -120 dBc/Hz at every corner but fast_cold, -114.6 dBc/Hz at slow_hot, because the tank's loaded Q and power are low there (K10, doc/phase_noise.md).
+- The start-up from `en`, the current and pushing at `vreg`, and the stress are in doc/benches.md and doc/design_review.rst (K12). The regulator is not simulated here.
 
 ## Commands
 
