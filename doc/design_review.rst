@@ -264,7 +264,7 @@ Findings while drawing the primitives
      - The least spacing is 0.67 um, with EXTB.b named in the refusal.
      - Tests ``array-spacing-limit`` and ``array-spacing-under``; ``drc`` of hamor_rmin and hamor_r8 at 0.67 um.
    * - L6
-     - The kit's Magic generators draw a device about its centre, so a width or length that is an odd multiple of 0.005 um comes out 0.005 um larger. lvs catches it in a MOS but not in rppd, whose bodies signoff does not compare.
+     - The kit's Magic generators draw a device about its centre, so a width or length that is an odd multiple of 0.005 um comes out 0.005 um larger. lvs caught it in a MOS (hv_nmos l 0.455 drew 0.46). In rppd, 0.505 drew 0.51, which lies inside lvs's 1 % size tolerance and passed.
      - moderate
      - ``_check`` refuses such sizes and names the generator; the array's drawing holds each rppd body to the asked size. The layout rules allow these sizes, so they stay in tests/misses and signoff/pending.
      - Tests ``pair-length-half-step``, ``pair-width-half-step``, ``array-width-half-step``, ``array-length-half-step`` and ``array-body-held``; misses ``pair-half-step-accepted`` and ``array-half-step-accepted``.

@@ -126,8 +126,8 @@ proc hamor::resistor_array_draw {parameters} {
     set geometry [resistor_array_geometry $cell]
     lassign [dict get $geometry body] bx1 by1 bx2 by2
 
-    # signoff's lvs does not compare resistor bodies, so the body that the
-    # generator drew is held to the asked width and length here
+    # the generator rounds a half-step size out by 0.005 um, which lies inside
+    # lvs's 1 % size tolerance, so the drawn body is held to the asked size here
     if {abs($bx2 - $bx1 - $width) > 1e-6 || abs($by2 - $by1 - $length) > 1e-6} {
         error "resistor_array: the kit generator drew an rppd body of [format %.3f [- $bx2 $bx1]] x [format %.3f [- $by2 $by1]] um for width $width and length $length"
     }

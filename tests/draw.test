@@ -137,7 +137,7 @@ test array-ports {terminals of both resistors and the substrate} -body {
     lsort [dict keys [dict get $array ports]]
 } -result {a1 a2 b1 b2 sub}
 
-# the body check stands in for lvs, which does not compare resistor bodies;
+# a drawing guard for a rounding that lvs's 1 % tolerance lets through;
 # the draw procedure is called past the check with a width that the
 # generator rounds
 test array-body-held {a body that the generator drew wider than asked fails} -body {

@@ -111,10 +111,16 @@ a short script, and are not committed. They were run with `signoff run
 - 40 sizes across both primitives (2026-12-23), after the four repairs: all
   but four passed. Two showed the generator's 0.01 um step: hv_nmos with
   w 2.005 and l 0.455 drew 2.01 and 0.46, and lvs failed on the sizes. An rppd
-  of 0.505 drew a 0.51 um body; lvs passed, because it does not compare
-  resistor bodies. The other two failed EXTB.b at a spacing of 0.5 um. These
-  led to the 0.01 um step check, to the body check in the array's drawing
-  (test `array-body-held`) and to the 0.67 um spacing.
+  of 0.505 drew a 0.51 um body, and lvs passed, because 0.51 against 0.505
+  lies inside its 1 % size tolerance. The other two failed EXTB.b at a
+  spacing of 0.5 um. These led to the 0.01 um step check, to the body check
+  in the array's drawing (test `array-body-held`) and to the 0.67 um spacing.
+- lvs compares rppd bodies (2026-12-23, `signoff run ... --only lvs` on a
+  copy). hamor_rmin with its schematic's `xa` at l 1.0 um against a drawn
+  0.5 um failed, and at w 0.505 um against a drawn 0.5 um passed, inside the
+  1 % tolerance. The body check in the array's drawing guards the drawing
+  against a generator that rounds, which lvs lets through when the rounding
+  is under 1 %.
 - 25 further sizes with the new checks (2026-12-23): one was refused by the
   latch-up check as meant, and the 24 drawn passed. Among them were single
   rows 34.3 um wide of lv_pmos and hv_pmos, 8 rows of lv_nmos, an array of
