@@ -33,9 +33,15 @@ check:
 		sed -n '/^tcltest /,$$p' build/log/tests.log
 	@tail -n 1 build/log/tests.log | grep -q ' 0 failed$$'
 
+# only a verdict passes, so a signoff that stops without one fails the target
+SIGNOFF_LOG ?= build/log/signoff.log
+VERDICTS := PASS|OPEN$(if $(ONLY),|PARTIAL)
+
 signoff: gds
-	@signoff run signoff/hamor.toml | tee build/log/signoff.log
-	@! tail -n 1 build/log/signoff.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'
+	@mkdir -p $(dir $(SIGNOFF_LOG))
+	@signoff run signoff/hamor.toml $(if $(ONLY),--only $(ONLY)) | tee $(SIGNOFF_LOG)
+	@tail -n 1 $(SIGNOFF_LOG) | grep -q -E '^SIGNOFF ($(VERDICTS))( |$$)' || \
+		{ echo "signoff: the last line is not SIGNOFF $(subst |, or ,$(VERDICTS))"; exit 1; }
 
 test:
 	@status=0; \

@@ -52,3 +52,57 @@ test extblock-hand {EXTBlock over one rppd of 2 um by 1.2 um} -body {
 test extblock-missing {a GDS that is not there fails} -body {
     lindex [run_python extblock.py [file join $folder nothing.gds]] 0
 } -result 1
+
+# a stand-in signoff on PATH, so the target's verdict check runs without a sign-off
+proc signoff_target {lines args} {
+    global root folder
+    set bin [file join $folder bin]
+    file mkdir $bin
+    set script [file join $bin signoff]
+    set channel [open $script w]
+    puts $channel "#!/bin/sh"
+    foreach line $lines {
+        puts $channel "echo '$line'"
+    }
+    puts $channel "exit 0"
+    close $channel
+    file attributes $script -permissions 0755
+    set code [catch {
+        exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PATH=$bin:$::env(PATH) \
+            make --no-print-directory -C $root -o gds signoff \
+            SIGNOFF_LOG=[file join $folder signoff.log] {*}$args 2>@1
+    } output]
+    return $code
+}
+
+test verdict-silent {a signoff that prints nothing and exits 0 fails the target} -body {
+    signoff_target {}
+} -result 1
+
+test verdict-open {a last line of SIGNOFF OPEN passes} -body {
+    signoff_target {{checks ran} {SIGNOFF OPEN hamor (not signed off): 3 passed}}
+} -result 0
+
+test verdict-pass {a last line of SIGNOFF PASS passes} -body {
+    signoff_target {{SIGNOFF PASS hamor}}
+} -result 0
+
+test verdict-fail {a last line of SIGNOFF FAIL fails, though the stand-in exits 0} -body {
+    signoff_target {{SIGNOFF FAIL hamor (not signed off): 0 passed}}
+} -result 1
+
+test verdict-not-last {a verdict followed by another line fails} -body {
+    signoff_target {{SIGNOFF OPEN hamor} {Traceback (most recent call last):}}
+} -result 1
+
+test verdict-partial-whole {SIGNOFF PARTIAL fails a whole run} -body {
+    signoff_target {{SIGNOFF PARTIAL hamor}}
+} -result 1
+
+test verdict-partial-only {SIGNOFF PARTIAL passes under ONLY} -body {
+    signoff_target {{SIGNOFF PARTIAL hamor}} ONLY=lvs
+} -result 0
+
+test verdict-prefix {a line that only begins like a verdict fails} -body {
+    signoff_target {{SIGNOFF OPENED}}
+} -result 1

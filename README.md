@@ -48,14 +48,18 @@ long records take about an hour each on one core.
 
 `make test` runs the project's tests, builds everything, runs the sign-off
 (`signoff run signoff/hamor.toml`) and prints the pending list and the known
-misses. `.ci/run` does the same on a fresh clone and ends with the line
+misses. The sign-off step passes only when the last line is a verdict,
+`SIGNOFF PASS` or `SIGNOFF OPEN`; `make signoff ONLY=lvs` runs some checks
+and also takes `SIGNOFF PARTIAL`. `.ci/run` does the same on a fresh clone and ends with the line
 `N passed, N failed` of the project's tests.
 
 ## Tools
 
 The build and the tests need Magic, KLayout (and a Python with its `klayout`
-module, taken from `PYTHON_EXE` when set), netgen and ngspice, with the PDK
-ihp-sg13g2 under `PDK_ROOT`. Sign-off is done by `signoff`, the project's
+module, taken from `PYTHON_EXE` when set), netgen, ngspice, tclsh (Tcl 8.6,
+which runs the benches' post-processing and some tests), make and patch, with
+the PDK ihp-sg13g2 under `PDK_ROOT`. `.ci/run` installs tclsh, make and patch
+from Debian's packages where they are missing. Sign-off is done by `signoff`, the project's
 sign-off tool. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, which no release may hold a row of.
