@@ -4,6 +4,11 @@ namespace eval measure {
     variable vtune_high 1.0
 }
 
+# one figure as name = value, the form that signoff reads
+proc measure::show {name value format} {
+    puts [format "%s = $format" $name $value]
+}
+
 # checks of the inputs
 
 proc measure::finite {value} {
@@ -225,22 +230,50 @@ proc measure::crossing_points {times values level edge from} {
     return $points
 }
 
+# an empty -to means up to the last sample
 proc measure::crossings {times values args} {
-    set chosen [options crossings $args {-level 0 -edge rise -from {}}]
+    set chosen [options crossings $args {-level 0 -edge rise -from {} -to {}}]
     set level [need_finite crossings level [dict get $chosen -level]]
     set edge [dict get $chosen -edge]
     if {$edge ni {rise fall}} {
         error "crossings: edge '$edge' is not one of rise, fall"
     }
     set from [start_time crossings [dict get $chosen -from]]
+    set to [dict get $chosen -to]
+    set to [expr {$to eq {} ? Inf : [need_finite crossings "end time" $to]}]
     need_series crossings $times $values
 
     set points [crossing_points $times $values $level $edge $from]
-    if {$points eq {}} {
+    set crossings [lmap {time index} $points {expr {$time <= $to ? $time : [break]}}]
+    if {$crossings eq {}} {
         set kind [dict get {rise rising fall falling} $edge]
-        error "crossings: no $kind crossing of $level[after_text [dict get $chosen -from]]"
+        set before [expr {[dict get $chosen -to] eq {} ? {} : " up to [dict get $chosen -to] s"}]
+        error "crossings: no $kind crossing of $level[after_text [dict get $chosen -from]]$before"
     }
-    return [lmap {time index} $points {set time}]
+    return $crossings
+}
+
+# mean frequency over a list of crossings, from the first to the last
+proc measure::crossings_frequency {crossings least} {
+    if {![string is integer -strict $least] || $least < 2} {
+        error "crossings_frequency: least '$least' is not a whole number of at least 2"
+    }
+    need_series crossings_frequency $crossings
+    set count [llength $crossings]
+    if {$count < $least} {
+        error "crossings_frequency: $count crossings, fewer than $least"
+    }
+    expr {($count - 1) / ([lindex $crossings end] - [lindex $crossings 0])}
+}
+
+proc measure::differential {outp outn} {
+    if {[llength $outp] != [llength $outn]} {
+        error "differential: [llength $outp] values of outp but [llength $outn] of outn"
+    }
+    if {[catch {lmap p $outp n $outn {expr {double($p - $n)}}} difference]} {
+        error "differential: $difference"
+    }
+    return $difference
 }
 
 proc measure::frequency {times values periods args} {
@@ -256,9 +289,8 @@ proc measure::frequency {times values periods args} {
     if {$count < $periods + 1} {
         error "frequency: $periods periods need [expr {$periods + 1}] rising crossings[after_text [dict get $chosen -from]], found $count"
     }
-    set first [lindex $points end-[expr {2 * $periods + 1}]]
-    set last [lindex $points end-1]
-    return [expr {double($periods) / ($last - $first)}]
+    set times [lmap {time index} [lrange $points end-[expr {2 * $periods + 1}] end] {set time}]
+    return [crossings_frequency $times 2]
 }
 
 # envelope and settling

@@ -260,7 +260,7 @@ test crossings-edge {an edge that is neither rise nor fall} -body {
 
 test crossings-option {an option that does not exist} -body {
     measure::crossings $square_times $square_values -slope 1
-} -returnCodes error -result {crossings: option '-slope' is not one of -level, -edge, -from}
+} -returnCodes error -result {crossings: option '-slope' is not one of -level, -edge, -from, -to}
 
 test crossings-option-value {an option without its value} -body {
     measure::crossings $square_times $square_values -level
