@@ -4,14 +4,15 @@ x1 vreg en b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
 * fixture for the regulator, its slope at about +1.2 mV/K
 bvreg vreg 0 v = 1.30 + 1.2m * (temper - 27) + v(vstep) + v(shaped) + v(tone)
 vvstep vstep 0 dc 0
-vcoilq coil_q 0 dc {coil_q_scale}
 
+* band code, b4 the msb
+.param code = 0
 ven en 0 dc 1.2
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
-vb3 b3 0 dc 0
-vb4 b4 0 dc 0
+vb0 b0 0 dc {1.2 * (code - 2 * floor(code / 2))}
+vb1 b1 0 dc {1.2 * (floor(code / 2) - 2 * floor(code / 4))}
+vb2 b2 0 dc {1.2 * (floor(code / 4) - 2 * floor(code / 8))}
+vb3 b3 0 dc {1.2 * (floor(code / 8) - 2 * floor(code / 16))}
+vb4 b4 0 dc {1.2 * floor(code / 16)}
 vvt vtune 0 dc 0.6
 cloadp outp 0 20f
 cloadn outn 0 20f
@@ -22,21 +23,14 @@ ikick outp outn pulse(0 2m 0 10p 10p 200p 1)
 .param sample = 20p
 .param noise_on = 30n
 .param periods = 1100
-vgain gain 0 dc {noise_gain}
-vsample sample 0 dc {sample}
-vnoiseon noise_on 0 dc {noise_on}
-vperiods periods 0 dc {periods}
 
 * the fixture's noise density at 1 MHz, the regulator's budget
-vvregdensity vreg_density 0 dc 9n
+.param vreg_density = 9n
 
 * for the method checks only: a shaped source on vreg, white behind a 1 MHz
 * low-pass and scaled by K like the others, and a 1 MHz tone, both off in the bench
 .param shaped_density = 0
 .param tone_amplitude = 0
-vshapeddensity shaped_density 0 dc {shaped_density}
-vtoneamplitude tone_amplitude 0 dc {tone_amplitude}
-btemperature temperature 0 v = temper
 vshaped shaped_white 0 dc 0 trrandom(2 {sample} {noise_on} {shaped_density * sqrt(noise_gain / (2 * sample))} 0)
 rshaped shaped_white shaped 1k noisy=0
 cshaped shaped 0 {1 / (6.283185307179586 * 1k * 1meg)}
@@ -75,7 +69,6 @@ bconduction2 conduction2 0 v = i(vr2z) - i(vr2d)
 * sources that only draw: each stream shifts the draws among the sources by five,
 * which gives the method checks another record from the same seed
 .param stream = 0
-vstream stream 0 dc {stream}
 .if (stream >= 1)
 vdraw1 draw1 0 dc 0 trrandom(2 {sample} {noise_on} 1 0)
 vdraw2 draw2 0 dc 0 trrandom(2 {sample} {noise_on} 1 0)
@@ -154,6 +147,17 @@ bstep2 x1.sn outn i = {pair_step} * v(conduction2)
 bstep3 x1.tail x1.sp i = {tail_step} * (v(x1.tail) - v(x1.sp)) / {tail_resistance}
 bstep4 x1.tail x1.sn i = {tail_step} * (v(x1.tail) - v(x1.sn)) / {tail_resistance}
 
+* parameters that the control block reads and echoes
+.csparam noise_gain = {noise_gain}
+.csparam sample = {sample}
+.csparam noise_on = {noise_on}
+.csparam periods = {periods}
+.csparam vreg_density = {vreg_density}
+.csparam shaped_density = {shaped_density}
+.csparam tone_amplitude = {tone_amplitude}
+.csparam coil_q_scale = {coil_q_scale}
+.csparam stream = {stream}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -184,17 +188,8 @@ while 1
     end
   end
   set code = "$&step"
+  alterparam code = $code
   reset
-  let volt = 1.2 * ($code - 2 * floor($code / 2))
-  alter vb0 dc = $&volt
-  let volt = 1.2 * (floor($code / 2) - 2 * floor($code / 4))
-  alter vb1 dc = $&volt
-  let volt = 1.2 * (floor($code / 4) - 2 * floor($code / 8))
-  alter vb2 dc = $&volt
-  let volt = 1.2 * (floor($code / 8) - 2 * floor($code / 16))
-  alter vb3 dc = $&volt
-  let volt = 1.2 * floor($code / 16)
-  alter vb4 dc = $&volt
   alter vvt dc = 0.6
   tran 4p 28n 0 4p
   let difference = v(outp) - v(outn)
@@ -224,20 +219,11 @@ if abs($f_low - $target) < abs($f_high - $target)
 else
   set code = $high
 end
+alterparam code = $code
 
 * vtune for the target on that code, by the secant between the window's ends
 foreach tune 0.2 1.0
   reset
-  let volt = 1.2 * ($code - 2 * floor($code / 2))
-  alter vb0 dc = $&volt
-  let volt = 1.2 * (floor($code / 2) - 2 * floor($code / 4))
-  alter vb1 dc = $&volt
-  let volt = 1.2 * (floor($code / 4) - 2 * floor($code / 8))
-  alter vb2 dc = $&volt
-  let volt = 1.2 * (floor($code / 8) - 2 * floor($code / 16))
-  alter vb3 dc = $&volt
-  let volt = 1.2 * floor($code / 16)
-  alter vb4 dc = $&volt
   alter vvt dc = $tune
   tran 4p 28n 0 4p
   let difference = v(outp) - v(outn)
@@ -264,56 +250,31 @@ set tune = "$&tune"
 * sizing at the operating point: each wide-band source's density from its
 * contribution to the tank's noise over its own transfer
 reset
-let volt = 1.2 * ($code - 2 * floor($code / 2))
-alter vb0 dc = $&volt
-let volt = 1.2 * (floor($code / 2) - 2 * floor($code / 4))
-alter vb1 dc = $&volt
-let volt = 1.2 * (floor($code / 4) - 2 * floor($code / 8))
-alter vb2 dc = $&volt
-let volt = 1.2 * (floor($code / 8) - 2 * floor($code / 16))
-alter vb3 dc = $&volt
-let volt = 1.2 * floor($code / 16)
-alter vb4 dc = $&volt
 alter vvt dc = $tune
 op
 let pair_current = @n.x1.xm1.nsg13_lv_pmos[ids]
 let tail_resistance = (v(x1.tail) - v(x1.sp)) / pair_current
 set pair_current = "$&pair_current"
 set tail_resistance = "$&tail_resistance"
-let value = v(gain)
-set gain = "$&value"
-let value = v(sample)
-set sample = "$&value"
-let value = v(vreg_density)
-set vreg_density = "$&value"
-let value = v(coil_q)
-set coil_q = "$&value"
-let value = v(noise_on)
-set noise_on = "$&value"
-let value = v(shaped_density)
-set shaped_density = "$&value"
-let value = v(tone_amplitude)
-set tone_amplitude = "$&value"
-let value = v(temperature)
-set temperature = "$&value"
-let value = v(stream)
-set stream = "$&value"
+set gain = "$&noise_gain"
+set sample = "$&sample"
 * off the sources' sample grid, where the run would end on a breakpoint
-let value = v(noise_on) + v(periods) / $target + 3p
+let value = noise_on + periods / $target + 3p
 set run_end = "$&value"
-echo code = $code > sizing.txt
+echo target = $target > sizing.txt
+echo code = $code >> sizing.txt
 echo vtune = $tune >> sizing.txt
 echo noise_gain = $gain >> sizing.txt
 echo sample = $sample >> sizing.txt
-echo coil_q_scale = $coil_q >> sizing.txt
+echo coil_q_scale = $&coil_q_scale >> sizing.txt
 echo pair_current = $pair_current >> sizing.txt
 echo tail_resistance = $tail_resistance >> sizing.txt
-echo vreg_density = $vreg_density >> sizing.txt
-echo noise_on = $noise_on >> sizing.txt
-echo shaped_density = $shaped_density >> sizing.txt
-echo tone_amplitude = $tone_amplitude >> sizing.txt
-echo temperature = $temperature >> sizing.txt
-echo stream = $stream >> sizing.txt
+echo vreg_density = $&vreg_density >> sizing.txt
+echo noise_on = $&noise_on >> sizing.txt
+echo shaped_density = $&shaped_density >> sizing.txt
+echo tone_amplitude = $&tone_amplitude >> sizing.txt
+echo temperature = $temp >> sizing.txt
+echo stream = $&stream >> sizing.txt
 
 set names = ( onoise_n.x1.xm1.nsg13_lv_pmos onoise_n.x1.xm2.nsg13_lv_pmos onoise_r.x1.xl.r1 onoise_r.x1.xl.r2 onoise_n.x1.xrtp.nr1 onoise_n.x1.xrtn.nr1 onoise_r.x1.xl.r_substrate_a onoise_r.x1.xl.r_substrate_b onoise_n.x1.xmb0.nsg13_lv_nmos onoise_n.x1.xmb1.nsg13_lv_nmos onoise_n.x1.xmb2.nsg13_lv_nmos onoise_n.x1.xmb3.nsg13_lv_nmos onoise_n.x1.xmb4.nsg13_lv_nmos onoise_n.x1.xmco3.nsg13_lv_nmos onoise_n.x1.xmco4.nsg13_lv_nmos onoise_n.x1.xvar.nmvcap1 onoise_n.x1.xvar.nmvcap2 )
 set k = 1
@@ -380,16 +341,6 @@ alter ven dc = 1.2
 alterparam pair_current = $pair_current
 alterparam tail_resistance = $tail_resistance
 reset
-let volt = 1.2 * ($code - 2 * floor($code / 2))
-alter vb0 dc = $&volt
-let volt = 1.2 * (floor($code / 2) - 2 * floor($code / 4))
-alter vb1 dc = $&volt
-let volt = 1.2 * (floor($code / 4) - 2 * floor($code / 8))
-alter vb2 dc = $&volt
-let volt = 1.2 * (floor($code / 8) - 2 * floor($code / 16))
-alter vb3 dc = $&volt
-let volt = 1.2 * floor($code / 16)
-alter vb4 dc = $&volt
 alter vvt dc = $tune
 alter @n.xr1z.nsg13_lv_pmos[factuo] = 1e-6
 alter @n.xr2z.nsg13_lv_pmos[factuo] = 1e-6
@@ -399,23 +350,12 @@ wrdata jitter.txt v(outp) v(outn)
 destroy all
 
 * static steps in the oscillating core, with the sources off
-alterparam a1 = 0
-alterparam a2 = 0
-alterparam a3 = 0
-alterparam a4 = 0
-alterparam a5 = 0
-alterparam a6 = 0
-alterparam a7 = 0
-alterparam a8 = 0
-alterparam a9 = 0
-alterparam a10 = 0
-alterparam a11 = 0
-alterparam a12 = 0
-alterparam a13 = 0
-alterparam a14 = 0
-alterparam a15 = 0
-alterparam a16 = 0
-alterparam a17 = 0
+set k = 1
+while $k <= 17
+  alterparam a$k = 0
+  let next = $k + 1
+  set k = "$&next"
+end
 alterparam shaped_density = 0
 alterparam tone_amplitude = 0
 alterparam noise_on = 1
@@ -442,16 +382,6 @@ foreach source base vreg gate pair tail
       set vreg_step = "$&vreg_step"
       set gate_step = "$&gate_step"
       reset
-      let volt = 1.2 * ($code - 2 * floor($code / 2))
-      alter vb0 dc = $&volt
-      let volt = 1.2 * (floor($code / 2) - 2 * floor($code / 4))
-      alter vb1 dc = $&volt
-      let volt = 1.2 * (floor($code / 4) - 2 * floor($code / 8))
-      alter vb2 dc = $&volt
-      let volt = 1.2 * (floor($code / 8) - 2 * floor($code / 16))
-      alter vb3 dc = $&volt
-      let volt = 1.2 * floor($code / 16)
-      alter vb4 dc = $&volt
       alter vvt dc = $tune
       alter vvstep dc = $vreg_step
       alter igate dc = $gate_step

@@ -4,7 +4,6 @@ package require measure
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
 
-set target 1.82e9
 set offset 1e6
 set leeson_offset 40e3
 set floor 0.2
@@ -28,50 +27,10 @@ namespace eval noise {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 }
 
-# the sizing run's "name = value" lines
-proc noise::sizing {path} {
-    set text [measure::read_text sizing $path]
-    set values [dict create]
-    foreach line [split [string trim $text] \n] {
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)} $line - name value]} {
-            error "[file tail $path]: line '$line' is not name = value"
-        }
-        if {[catch {measure::need_finite sizing $name $value} message]} {
-            error "[file tail $path]: $message"
-        }
-        dict set values $name $value
-    }
-    set wanted {code vtune noise_gain sample coil_q_scale pair_current tail_resistance
-        vreg_density noise_on shaped_density tone_amplitude temperature stream left_out_share pair_flicker gate_density tail_total}
-    for {set k 1} {$k <= 17} {incr k} {
-        lappend wanted density_$k
-    }
-    foreach name $wanted {
-        if {![dict exists $values $name]} {
-            error "[file tail $path]: $name is missing"
-        }
-    }
-    return $values
-}
-
-proc noise::difference {data} {
-    lmap p [dict get $data v(outp)] n [dict get $data v(outn)] {expr {$p - $n}}
-}
-
 # rising crossings of the differential output between from and to
 proc noise::rises {data from to} {
-    set times [dict get $data time]
-    lmap time [measure::crossings $times [difference $data] -from $from] {
-        expr {$time <= $to ? $time : [continue]}
-    }
-}
-
-proc noise::frequency {data from to} {
-    set rises [rises $data $from $to]
-    if {[llength $rises] < 20} {
-        error "[llength $rises] rising crossings between $from s and $to s, fewer than 20"
-    }
-    expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}
+    measure::crossings [dict get $data time] [measure::differential [dict get $data v(outp)] [dict get $data v(outn)]] \
+        -from $from -to $to
 }
 
 # the checks every oscillating run passes, on the window up to settle_to
@@ -81,7 +40,7 @@ proc noise::oscillating {data settle_from settle_to floor} {
     set outn [dict get $data v(outn)]
     measure::at_rest $outp 0.1
     measure::at_rest $outn 0.1
-    set envelope [lmap {time amplitude} [measure::envelope $times [difference $data] -from $settle_from] {
+    set envelope [lmap {time amplitude} [measure::envelope $times [measure::differential $outp $outn] -from $settle_from] {
         expr {$time <= $settle_to ? [list $time $amplitude] : [continue]}
     }]
     set envelope [concat {*}$envelope]
@@ -100,7 +59,13 @@ proc noise::read {folder name args} {
     return $data
 }
 
-set sizing [noise::sizing [file join $folder sizing.txt]]
+set wanted {target code vtune noise_gain sample coil_q_scale pair_current tail_resistance vreg_density noise_on
+    shaped_density tone_amplitude temperature stream left_out_share pair_flicker gate_density tail_total}
+for {set k 1} {$k <= 17} {incr k} {
+    lappend wanted density_$k
+}
+set sizing [measure::read_values [file join $folder sizing.txt] $wanted]
+set target [dict get $sizing target]
 set gain [dict get $sizing noise_gain]
 if {[dict get $sizing left_out_share] > $left_out_limit} {
     error [format "the injected sources leave out %.1f %% of the tank's noise at the target, over %.0f %%" \
@@ -115,7 +80,7 @@ set jitter [noise::read $folder jitter.txt -repeated drop]
 set noise_on [dict get $sizing noise_on]
 if {[catch {
     set amplitude [noise::oscillating $jitter $settle_from $noise_on $floor]
-    set rises [noise::rises $jitter [expr {$noise_on + $jitter_delay}] Inf]
+    set rises [noise::rises $jitter [expr {$noise_on + $jitter_delay}] {}]
     set jitter_figures [measure::period_jitter $rises]
 } message]} {
     error "jitter.txt: $message"
@@ -139,7 +104,7 @@ foreach name $step_names {
     set data [noise::read $folder step-$name.txt]
     if {[catch {
         noise::oscillating $data $settle_from $step_to $floor
-        set frequency($name) [noise::frequency $data $step_from $step_to]
+        set frequency($name) [measure::crossings_frequency [noise::rises $data $step_from $step_to] 20]
         set times [dict get $data time]
         set gate($name) [measure::mean $times [dict get $data v(x1.gate)] -from $step_from]
         set vreg($name) [measure::mean $times [dict get $data v(vreg)] -from $step_from]
@@ -147,7 +112,7 @@ foreach name $step_names {
         error "step-$name.txt: $message"
     }
     if {$name eq "base"} {
-        set base_rises [noise::rises $data $step_from Inf]
+        set base_rises [noise::rises $data $step_from {}]
     }
 }
 
@@ -253,9 +218,7 @@ if {$shaped > 0} {
         set wm [expr {$wm + $weight * $w * $m}]
         set rm [expr {$rm + $weight * $r * $m}]
     }
-    set determinant [expr {$ww * $rr - $wr * $wr}]
-    set white_scale [expr {($wm * $rr - $rm * $wr) / $determinant}]
-    set shaped_scale [expr {($rm * $ww - $wm * $wr) / $determinant}]
+    lassign [measure::solve_linear shaped [list [list $ww $wr] [list $wr $rr]] [list $wm $rm]] white_scale shaped_scale
     if {$shaped_scale <= 0} {
         error "the record shows no part of the shaped source's shape"
     }
@@ -270,59 +233,56 @@ if {$tone > 0} {
     set tone_sensitivity [expr {[measure::tone_deviation $rises 1e6] / $tone}]
 }
 
-proc show {name value format} {
-    puts [format "%s = $format" $name $value]
-}
-show pn_1mhz_dbc [measure::normalised $total $f0 $target] %.2f
-show pn_40khz_dbc [measure::normalised $at_40k $f0 $target] %.2f
-show pn_wide_1mhz_dbc [measure::normalised $wide $f0 $target] %.2f
-show pn_low_offset_1mhz_dbc [measure::normalised $low $f0 $target] %.2f
+measure::show pn_1mhz_dbc [measure::normalised $total $f0 $target] %.2f
+measure::show pn_40khz_dbc [measure::normalised $at_40k $f0 $target] %.2f
+measure::show pn_wide_1mhz_dbc [measure::normalised $wide $f0 $target] %.2f
+measure::show pn_low_offset_1mhz_dbc [measure::normalised $low $f0 $target] %.2f
 foreach name {vreg gate pair tail} {
-    show pn_${name}_1mhz_dbc [measure::normalised $term($name) $f0 $target] %.2f
+    measure::show pn_${name}_1mhz_dbc [measure::normalised $term($name) $f0 $target] %.2f
 }
-show flicker_corner_khz [expr {$corner * 1e-3}] %.1f
-show f0_ghz [expr {$f0 * 1e-9}] %.5f
-show code [dict get $sizing code] %d
-show vtune_v [dict get $sizing vtune] %.4f
-show amplitude_v $amplitude %.4f
-show coil_q_scale [dict get $sizing coil_q_scale] %.3f
-show stream [dict get $sizing stream] %d
-show noise_gain_db $gain_db %.1f
-show noise_on_ns [expr {$noise_on * 1e9}] %.3f
-show jitter_periods [dict get $jitter_figures count] %d
-show numerical_floor_db $floor_db %.1f
-show left_out_pct [expr {100 * [dict get $sizing left_out_share]}] %.2f
-show k_vreg_mhz_v [expr {$sensitivity(vreg) * 1e-6}] %.3f
-show k_gate_mhz_v [expr {$sensitivity(gate) * 1e-6}] %.3f
-show k_pair_mhz_ma [expr {$sensitivity(pair) * 1e-9}] %.4f
-show k_tail_mhz_ma [expr {$sensitivity(tail) * 1e-9}] %.4f
-show step_curvature $curvature %.3f
-show gate_density_nv [expr {$density(gate) * 1e9}] %.3f
-show vreg_density_nv [expr {$density(vreg) * 1e9}] %.3f
-show pair_flicker_pa [expr {$density(pair) * 1e12}] %.3f
-show tail_flicker_pa [expr {$density(tail) * 1e12}] %.3f
+measure::show flicker_corner_khz [expr {$corner * 1e-3}] %.1f
+measure::show f0_ghz [expr {$f0 * 1e-9}] %.5f
+measure::show code [dict get $sizing code] %d
+measure::show vtune_v [dict get $sizing vtune] %.4f
+measure::show amplitude_v $amplitude %.4f
+measure::show coil_q_scale [dict get $sizing coil_q_scale] %.3f
+measure::show stream [dict get $sizing stream] %d
+measure::show noise_gain_db $gain_db %.1f
+measure::show noise_on_ns [expr {$noise_on * 1e9}] %.3f
+measure::show jitter_periods [dict get $jitter_figures count] %d
+measure::show numerical_floor_db $floor_db %.1f
+measure::show left_out_pct [expr {100 * [dict get $sizing left_out_share]}] %.2f
+measure::show k_vreg_mhz_v [expr {$sensitivity(vreg) * 1e-6}] %.3f
+measure::show k_gate_mhz_v [expr {$sensitivity(gate) * 1e-6}] %.3f
+measure::show k_pair_mhz_ma [expr {$sensitivity(pair) * 1e-9}] %.4f
+measure::show k_tail_mhz_ma [expr {$sensitivity(tail) * 1e-9}] %.4f
+measure::show step_curvature $curvature %.3f
+measure::show gate_density_nv [expr {$density(gate) * 1e9}] %.3f
+measure::show vreg_density_nv [expr {$density(vreg) * 1e9}] %.3f
+measure::show pair_flicker_pa [expr {$density(pair) * 1e12}] %.3f
+measure::show tail_flicker_pa [expr {$density(tail) * 1e12}] %.3f
 if {$long} {
-    show welch_1mhz_dbc [measure::normalised $welch_1mhz $f0 $target] %.2f
-    show welch_slope_db_dec $slope %.2f
-    show leeson_1mhz_dbc [measure::normalised [dict get $fit at] $f0 $target] %.2f
-    show leeson_deviation_db [dict get $fit_band deviation] %.2f
-    show leeson_factor_db $noise_factor %.2f
-    show welch_against_jitter_db [expr {$welch_1mhz - $wide}] %.2f
-    show leeson_against_jitter_db [expr {[dict get $fit at] - $wide}] %.2f
+    measure::show welch_1mhz_dbc [measure::normalised $welch_1mhz $f0 $target] %.2f
+    measure::show welch_slope_db_dec $slope %.2f
+    measure::show leeson_1mhz_dbc [measure::normalised [dict get $fit at] $f0 $target] %.2f
+    measure::show leeson_deviation_db [dict get $fit_band deviation] %.2f
+    measure::show leeson_factor_db $noise_factor %.2f
+    measure::show welch_against_jitter_db [expr {$welch_1mhz - $wide}] %.2f
+    measure::show leeson_against_jitter_db [expr {[dict get $fit at] - $wide}] %.2f
 } else {
     puts "welch: not read, the record holds $periods periods, fewer than [expr {2 * $segment}]"
 }
-show tank_resistance_ohm $tank_resistance %.1f
-show q_loaded $q_loaded %.2f
-show tank_power_mw [expr {$tank_power * 1e3}] %.4f
+measure::show tank_resistance_ohm $tank_resistance %.1f
+measure::show q_loaded $q_loaded %.2f
+measure::show tank_power_mw [expr {$tank_power * 1e3}] %.4f
 if {$shaped > 0} {
-    show shaped_term_1mhz_dbc $shaped_level %.2f
-    show shaped_sum_1mhz_dbc $predicted %.2f
-    show shaped_welch_1mhz_dbc $read %.2f
-    show shaped_against_sum_db [expr {$read - $predicted}] %.2f
-    show shaped_sensitivity_ratio [expr {sqrt($shaped_scale)}] %.3f
+    measure::show shaped_term_1mhz_dbc $shaped_level %.2f
+    measure::show shaped_sum_1mhz_dbc $predicted %.2f
+    measure::show shaped_welch_1mhz_dbc $read %.2f
+    measure::show shaped_against_sum_db [expr {$read - $predicted}] %.2f
+    measure::show shaped_sensitivity_ratio [expr {sqrt($shaped_scale)}] %.3f
 }
 if {$tone > 0} {
-    show k_vreg_tone_mhz_v [expr {$tone_sensitivity * 1e-6}] %.3f
-    show tone_against_step [expr {$tone_sensitivity / $sensitivity(vreg)}] %.3f
+    measure::show k_vreg_tone_mhz_v [expr {$tone_sensitivity * 1e-6}] %.3f
+    measure::show tone_against_step [expr {$tone_sensitivity / $sensitivity(vreg)}] %.3f
 }

@@ -21,8 +21,8 @@ xr drain 0 0 rppd w=4u l=7.75u b=0
 .param noise_on = 20n
 .param a1 = 0 a2 = 0
 .param device_current = 1m
-vgain gain 0 dc {noise_gain}
-vsample sample 0 dc {sample}
+.csparam noise_gain = {noise_gain}
+.csparam sample = {sample}
 
 * conduction current from a replica less a replica without mobility, as in the noise bench
 erd rdx 0 drain 0 1
@@ -48,10 +48,8 @@ set wr_vecnames
 op
 let value = @n.xm.nsg13_lv_pmos[ids]
 set device_current = "$&value"
-let value = v(gain)
-set gain = "$&value"
-let value = v(sample)
-set sample = "$&value"
+set gain = "$&noise_gain"
+set sample = "$&sample"
 echo device_current = $device_current > sizing.txt
 echo noise_gain = $gain >> sizing.txt
 echo sample = $sample >> sizing.txt

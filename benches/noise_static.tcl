@@ -18,22 +18,6 @@ proc read_file {folder name} {
     return $data
 }
 
-proc values {path} {
-    set values [dict create]
-    foreach line [split [string trim [measure::read_text sizing $path]] \n] {
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line - name value]} {
-            error "[file tail $path]: line '$line' is not name = value"
-        }
-        dict set values $name [measure::need_finite sizing $name $value]
-    }
-    foreach name {device_current noise_gain sample density_1 density_2} {
-        if {![dict exists $values $name]} {
-            error "[file tail $path]: $name is missing"
-        }
-    }
-    return $values
-}
-
 # mean density over the band, of a list of frequency density pairs
 proc band_mean {pairs low high} {
     set sum 0.0
@@ -50,7 +34,7 @@ proc band_mean {pairs low high} {
     expr {$sum / $count}
 }
 
-set sizing [values [file join $folder sizing.txt]]
+set sizing [measure::read_values [file join $folder sizing.txt] {device_current noise_gain sample density_1 density_2}]
 set gain [dict get $sizing noise_gain]
 
 set rows [lrange [split [string trim [measure::read_text static [file join $folder noise.txt]]] \n] 1 end]

@@ -121,6 +121,26 @@ proc measure::read_text {procedure path} {
     return $text
 }
 
+# "name = value" lines, as a deck echoes its sizing; text after the value is a note
+proc measure::read_values {path wanted} {
+    set values [dict create]
+    foreach line [split [string trim [read_text read_values $path]] \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)} $line - name value]} {
+            error "[file tail $path]: line '$line' is not name = value"
+        }
+        if {[catch {need_finite read_values $name $value} message]} {
+            error "[file tail $path]: $message"
+        }
+        dict set values $name $value
+    }
+    foreach name $wanted {
+        if {![dict exists $values $name]} {
+            error "[file tail $path]: $name is missing"
+        }
+    }
+    return $values
+}
+
 # -repeated drop takes out a row whose printed time repeats the row before, where two
 # time points closer than the printed digits round alike
 proc measure::read_wrdata {path args} {

@@ -100,6 +100,7 @@ set noise_normalising [expr {20 * log10(1.82e9 / $noise_f0)}]
 set noise_wide [expr {10 * log10($noise_f0 ** 2 * $noise_c / $noise_gain / 1e12)}]
 
 set noise_sizing {
+    target 1.82e9
     code 12
     vtune 0.6081
     noise_gain 1000
@@ -552,7 +553,8 @@ noise_bench_method_post $method_a static {noise_static tt} {
     device_against_noise_db -0.210 resistor_against_noise_db -0.071 both_against_noise_db -0.213
     static_worst_db 0.213
 }
-noise_bench_method_post $method_a base {noise tt} {pn_wide_1mhz_dbc -119.82 noise_gain_db 30.0 f0_ghz 1.81000}
+noise_waveforms::write_values [file join [noise_bench_method_post $method_a base {noise tt} \
+    {pn_wide_1mhz_dbc -119.82 noise_gain_db 30.0 f0_ghz 1.81000}] sizing.txt] {target 1.82e9}
 noise_bench_method_post $method_a gain {noise tt_noise_gain_10000.0} {pn_wide_1mhz_dbc -119.64 noise_gain_db 40.0}
 noise_bench_method_record $method_a wide0 $method_periods 21
 noise_bench_method_record $method_a wide1 $method_periods 22
@@ -621,6 +623,12 @@ test noise-bench-method-two-runs {a base run with two run folders} -body {
     file copy [file join $folder base spec noise tt] [file join $folder base spec noise tt_noise_gain_1000.0]
     noise_bench_failure noise_method $folder
 } -match glob -result {1 {base: 2 run folders under *base/spec, not 1}}
+
+test noise-bench-method-target-missing {a base run without the sizing that holds the target} -body {
+    set folder [noise_bench_method_variant method_target_missing]
+    file delete [glob [file join $folder base spec * * sizing.txt]]
+    noise_bench_failure noise_method $folder
+} -match glob -result {1 {read_values: cannot read '*base*sizing.txt': *}}
 
 test noise-bench-method-figure-missing {a gain run whose post.log lacks the wide-band level} -body {
     set folder [noise_bench_method_variant method_figure_missing]
