@@ -27,10 +27,10 @@ proc hamor::check_grid {unit} {
 
 # kit rules that the primitives check against (SG13G2 layout rules)
 proc hamor::device_rules {device} {
-    # row_extra, above and below are of the kit generator's cell as the pair
-    # uses it: its row pitch less the width, and how far the cell reaches
-    # above and below its diffusion; measured from drawn pairs at lengths
-    # from the least to 5 um and widths of 2 and 7.77 um, the same at each
+    # row_extra is the pair's row pitch less the width, and above and below
+    # are how far the kit's cell reaches above and below its diffusion. Drawn
+    # pairs at lengths from the least to 5 um and widths of 2 and 7.77 um give
+    # the same values at each
     switch -- $device {
         sg13_lv_pmos {return {polarity p voltage lv lmin 0.13 diff pdiff contact pdc row_extra 1.825 above 0.37 below 0.31}}
         sg13_lv_nmos {return {polarity n voltage lv lmin 0.13 diff ndiff contact ndc row_extra 1.695 above 0.37 below 0.18}}
@@ -162,8 +162,9 @@ proc hamor::rect {layer x1 y1 x2 y2} {
     return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
 }
 
-# a square via of the given side centred on x, y; both edges come from one
-# snapped corner, so that a centre on the half grid cannot shrink it
+# square via centred on x, y
+# both edges come from one snapped corner, so that a centre on the half grid
+# cannot shrink the via
 proc hamor::cut {layer x y side} {
     set x1 [snap [expr {$x - $side / 2.0}]]
     set y1 [snap [expr {$y - $side / 2.0}]]

@@ -54,9 +54,9 @@ proc hamor::pair_check {parameters} {
     return $parameters
 }
 
-# the greatest distance from any diffusion of the rows to the ring's tap,
-# above or below; the ring's sides are not taken, so a short row that they
-# hold within 20 um is refused as well (tests/misses)
+# worst distance from diffusion to tap
+# the ring's sides are not counted, so a short row that they hold within
+# 20 um is refused as well. tests/misses lists the case
 proc hamor::pair_latchup_distance {rules width rows ring_spacing} {
     set pitch [expr {$width + [dict get $rules row_extra]}]
     set bottom [expr {-$ring_spacing - [dict get $rules below]}]
@@ -78,12 +78,15 @@ proc hamor::pair_unit_geometry {cell rules fingers} {
     lassign $diff dx1 dy1 dx2 dy2
     set middle [expr {($dy1 + $dy2) / 2.0}]
     lassign [paint_extent $cell m2,via1 [list $dx1 [- $middle 0.01] $dx2 [+ $middle 0.01]]] sx1 - sx2 -
+    # span less one via stripe, the kit's via_size of 0.2 um
     set pitch [expr {($sx2 - $sx1 - 0.2) / $fingers}]
     set stripes {}
     for {set index 0} {$index <= $fingers} {incr index} {
+        # stripe centre, half the 0.2 um via stripe in from its edge
         lappend stripes [snap [expr {$sx1 + 0.1 + $index * $pitch}]]
     }
     set first [lindex $stripes 0]
+    # a 0.1 um window that lies inside the first 0.2 um via stripe
     lassign [paint_extent $cell m2,via1 [list [- $first 0.05] $dy1 [+ $first 0.05] $dy2]] - sy1 - sy2
     lassign $extent - - - ey2
     set gate2 [paint_extent $cell m2,via1 [list $dx1 $dy2 $dx2 $ey2]]
@@ -100,9 +103,9 @@ proc hamor::pair_draw {parameters} {
     set per_unit [expr {$fingers / (2 * $rows)}]
 
     # unit and dummy cells from the kit generator
-    # at l >= 0.42 um the kit runs its via stripes up to 0.03 um from the
-    # diffusion edge, 0.15 um under the gate bar; shorten them to the
-    # 0.135 um inset that it keeps at shorter lengths
+    # at l >= 0.42 um shorten the via stripes to the 0.135 um inset that the
+    # kit keeps at shorter lengths. At these lengths the kit runs them up to
+    # 0.03 um from the diffusion edge, 0.15 um under the gate bar
     set coverage 100
     if {$length >= 0.42} {
         set stripe [expr {$width - 0.15}]
@@ -252,15 +255,15 @@ proc hamor::pair_row_wiring {row_units tracks trunks} {
             dict lappend spans $net [- $stripe 0.15] [+ $stripe 0.15]
         }
 
-        # gate: track gb lies on the bar, track ga is reached by a stub
-        # on the middle finger's contact, which avoids notches in the bar;
-        # the bar is filled out to its contacts' extent, which gives a
-        # one-finger unit at the least length its Metal2 area, M2.d
+        # gate bar and tracks
+        # fill the bar out to its contacts' extent, which gives a one-finger
+        # unit at the least length its Metal2 area, M2.d
         rect m2 {*}[dict get $item gate2]
         set middle_finger [expr {[llength $stripes] / 2}]
         set centre [snap [expr {([lindex $stripes [expr {$middle_finger - 1}]] + [lindex $stripes $middle_finger]) / 2.0}]]
         lassign [dict get $tracks g$side] ty1 ty2
         set middle [expr {($ty1 + $ty2) / 2.0}]
+        # track ga by a stub on the middle finger's contact, which keeps notches out of the bar
         if {$side eq "a"} {
             lassign [dict get $item gate2] - gy1 - -
             rect m2 [- $centre 0.1] $gy1 [+ $centre 0.1] $ty2

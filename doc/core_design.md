@@ -4,9 +4,9 @@ The core `hamor_core` is the regulated VCO's oscillator at schematic level, `cel
 
 | port | function |
 | --- | --- |
-| vreg | core supply, from the regulator; a fixture in the benches |
+| vreg | core supply from the regulator, a fixture in the benches |
 | en | high closes the tail switch, through an inverter on `vreg` |
-| b0 to b4 | band code, b4 the MSB; a set bit adds capacitance |
+| b0 to b4 | band code with b4 the MSB, a set bit adding capacitance |
 | vtune | fine tuning, 0.2 to 1.0 V, frequency rising with it |
 | outp, outn | tank nodes, 20 fF load each in the benches |
 | vss | ground, the coil's centre tap |
@@ -15,27 +15,27 @@ The core `hamor_core` is the regulated VCO's oscillator at schematic level, `cel
 
 | element | size | note |
 | --- | --- | --- |
-| coil | inductor3, 5 turns, w 12 um, s 2.1 um, d 255 um | 12.99 nH differential, stated Q 12 at 1.82 GHz and 27 C, conductor-loss bound 16.1 (doc/spiral_model.md) |
+| coil | inductor3, 5 turns, w 12 um, s 2.1 um, d 255 um | 12.99 nH differential, stated Q 12 at 1.82 GHz and 27 C, conductor-loss bound 16.1 (Spiral model, section "Block coil") |
 | M1, M2 | sg13_lv_pmos 680 um / 0.13 um, 136 fingers, bulk on own source | |
 | C1 | two cap_cmim of 24.44 um per side, 1.80 pF | split to stay inside the generator's 30 um |
 | C_off | cap_cmim 10.9 um, 0.18 pF between the sources | |
 | C_off part of b3 | two cap_cmim of 12.055 um (0.22 pF each), 40 um switch | |
 | C_off part of b4 | two cap_cmim of 17.075 um (0.44 pF each), 80 um switch | |
-| bank unit | cap_cmim 3.69 um, 21 fF; 3 um of switch per unit | units per bit 1, 2, 4, 3 and 6 |
+| bank unit | cap_cmim 3.69 um, 21 fF, with 3 um of switch per unit | units per bit 1, 2, 4, 3 and 6 |
 | plate bias | rhigh 0.5 um x 20 um on each plate, to a divider of two rhigh 0.5 um x 200 um | the divider's pull-down is driven by the bit |
 | varactor | sg13_hv_svaricap w 9.6 um, l 0.3 um, Nx 8 | 1.4 % under the generator's 9.74 um clamp |
 | tail | rppd 4 um x 7.75 um per side, enable switch 200 um / 0.13 um | |
 | gate bias | rppd 1 um x 211 um from `vreg`, 1 um x 13.4 um to ground | about 3.3 kohm Thevenin at 0.06 of `vreg` |
 
-The benches feed the core from a fixture `vreg` of 1.30 V + 1.2 mV/K (T - 27 C), the regulator's plan, so 1.22 V at -40 C and 1.42 V at 125 C. The bank's switch gates are the 1.2 V bit inputs themselves, which keeps an on switch's gate-drain voltage near 1.2 V whatever `vreg` is (R19).
+The benches feed the core from a fixture `vreg` of 1.30 V + 1.2 mV/K (T - 27 C), the regulator's plan, so 1.22 V at -40 C and 1.42 V at 125 C. The bank's switch gates are the 1.2 V bit inputs themselves, which keeps an on switch's gate-drain voltage near 1.2 V whatever `vreg` is.
 
-The second probe's sizing was the start. Its open problems moved it as follows.
+The sizes differ from the second probe's sizing in the architecture (HAMOR architecture, section "Core") for the following reasons.
 
-- With `vreg` at its corner values the probe's range was too wide (1.50 to 2.07 GHz at tt), so the switched capacitance came down to about 60 % of the probe's.
-- The loop gain at slow_hot is set by gm, which is about 60 % of the optimum w (C1 + C2). More current was not available, because fast_hot already sits at the 4.4 mA budget (finding K6 of doc/design_review.rst). The pair grew to 680 um and C1 fell to 1.8 pF, which lowers C_tank more than it lowers the negative conductance in that regime.
-- With the C_off part on b4 alone the codes 8 to 15 fell to a loop gain of 1.17 at slow_hot (K4), so the part is split between b3 and b4 in binary proportion.
-- The tank parts of b3 and b4 are trimmed to 3 and 6 units against all five corners, because b4's step moves with gm (K5).
-- The switched C_off parts got wider switches (Q about 25 at slow_hot), and the off-state dividers longer resistors, whose current went to the tail.
+- The switched capacitance is about 60 % of the probe's. With `vreg` at its corner values the probe's sizing tunes 1.50 to 2.07 GHz at tt, wider than the band needs.
+- The loop gain at slow_hot is set by gm, which is about 60 % of the optimum w (C1 + C2). More current is not available, because fast_hot already sits at the 4.4 mA budget and the current spreads widely over the corners (section "Still open"). The pair is therefore wider and C1 smaller than the probe's, at 680 um and 1.8 pF, which lowers C_tank more than it lowers the negative conductance in that regime.
+- The C_off part is split between b3 and b4 in binary proportion. With the part on b4 alone, codes 8 to 15 fall to a loop gain of 1.17 at slow_hot, because the tail resistors load the sources more where C2 is small.
+- The tank parts of b3 and b4 are 3 and 6 units, trimmed against all five corners, because b4's step moves with gm and a trim at tt alone leaves a gap at slow_hot.
+- The switched C_off parts have wider switches than the probe's, for a Q of about 25 at slow_hot. The off-state dividers have longer resistors, and the current that this saves is spent in the tail.
 
 ## Capacitance table
 
@@ -78,7 +78,7 @@ From `make core-benches` (bench `loop_gain`). Each figure is 1 + sigma / |sigma_
 | fast_hot | 1.571 | 1.466 | 1.476 | 1.413 (code 7) | 1.272 | 1.262 (code 7) |
 | fast_cold | 2.101 | 2.165 | 2.190 | 1.917 (code 7) | 1.927 | 1.760 (code 7) |
 
-The ceiling per code and corner, Q C_s / (2 C_tank), with Q = pi f_0 / |sigma_0| printed by the same run as `q_tank_high` (code 0) and `q_tank_low` (code 31), f_0 the passive tank's own frequency with the tail switch open, and C_s / C_tank printed by the bench `capacitance` at the same corner (`c0_cs_over_ctank`, `c31_cs_over_ctank`). Every figure is from the `make core-benches` run of 2026-12-23; the table was computed from its output lines.
+The ceiling per code and corner, Q C_s / (2 C_tank), with Q = pi f_0 / |sigma_0| printed by the same run as `q_tank_high` (code 0) and `q_tank_low` (code 31), f_0 the passive tank's own frequency with the tail switch open, and C_s / C_tank printed by the bench `capacitance` at the same corner (`c0_cs_over_ctank`, `c31_cs_over_ctank`). Every figure is from the `make core-benches` run of 2026-12-23, and the table was computed from its output lines.
 
 | corner | code 0: Q | C_s / C_tank | ceiling | measured | ceiling, 80 % Q | measured, 80 % Q | code 31: Q | C_s / C_tank | ceiling | measured | ceiling, 80 % Q | measured, 80 % Q |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -88,7 +88,7 @@ The ceiling per code and corner, Q C_s / (2 C_tank), with Q = pi f_0 / |sigma_0|
 | fast_hot | 4.64 | 0.710 | 1.65 | 1.571 | 1.47 | 1.413 | 5.14 | 0.625 | 1.61 | 1.466 | 1.38 | 1.272 |
 | fast_cold | 6.03 | 0.725 | 2.19 | 2.101 | 2.02 | 1.944 | 7.46 | 0.635 | 2.37 | 2.165 | 2.09 | 1.927 |
 
-The Q here is the whole passive tank's (coil, bank switches, varactor, the pair's junctions with the tail open), not the coil's: the coil's Q at its ports is 10.2 at 27 C for a stated series Q of 12, because the model's substrate takes a share, and 125 C takes it lower again. The measured loop gain sits 4 to 17 % under its ceiling (at slow_hot, code 31, 1.308 against 1.57). The ceiling is the most that the feedback divider can give, at gm = w (C1 + C2); at any other gm x times that optimum the negative conductance is 2 x / (1 + x^2) of its peak. At slow_hot, code 31, C1 + C2 is 2110 + 1580 fF from the table's run and f 1.615 GHz, so the optimum is 37.4 mS against the 21.3 mS there, x = 0.57, a factor of 0.86, and 1.57 x 0.86 = 1.35 against the 1.308 measured. At code 0 the same reckoning gives x = 0.55, 0.84, and 1.74 x 0.84 = 1.46 against 1.466. The rest, a few per cent, lies in what the ceiling leaves out (the pair's output conductance, loss in the C1 and C_off path); these runs do not separate it.
+The Q here is the whole passive tank's (coil, bank switches, varactor, the pair's junctions with the tail open), not the coil's. The coil's Q at its ports is 10.2 at 27 C for a stated series Q of 12, because the model's substrate takes a share, and 125 C takes it lower again. The measured loop gain sits 4 to 17 % under its ceiling (at slow_hot, code 31, 1.308 against 1.57). The ceiling is the most that the feedback divider can give, at gm = w (C1 + C2). At any other gm, x times that optimum, the negative conductance is 2 x / (1 + x^2) of its peak. At slow_hot, code 31, C1 + C2 is 2110 + 1580 fF from the table's run and f 1.615 GHz, so the optimum is 37.4 mS against the 21.3 mS there, x = 0.57, a factor of 0.86, and 1.57 x 0.86 = 1.35 against the 1.308 measured. At code 0 the same reckoning gives x = 0.55, 0.84, and 1.74 x 0.84 = 1.46 against 1.466. The rest, a few per cent, lies in what the ceiling leaves out (the pair's output conductance, loss in the C1 and C_off path), which these runs do not separate.
 
 The targets are 1.3 at the worst case and 1.1 with the coil at 80 % of its Q. Code 31 meets both at every corner. The least over the five codes misses 1.3 by 0.001 at slow_hot, at code 7.
 
@@ -104,15 +104,15 @@ From `make core-benches` (bench `tune`, all 32 codes at vtune 0.2 and 1.0 V).
 | fast_hot | 1.6900 | 2.0710 | 6.86 | 20.6 to 37.7 | 0.718 | 4.29 to 4.38 |
 | fast_cold | 1.6644 | 2.0441 | 7.56 | 22.0 to 40.1 | 0.894 | 3.46 to 3.56 |
 
-The amplitude is the differential one, and the current is the mean drawn from the fixture `vreg` over each run's settled window, the least and greatest over the codes. Every corner covers 1.70 to 1.94 GHz, with the band's edges held by fast_hot at code 31 (10 MHz to spare) and slow_cold at code 0 (47 MHz). At tt the fine range is at least 1.44 times each step, against the 1.35 of the frequency plan. Code 0 at tt reaches 2.022 GHz, under the plan's 2.04 GHz (K8).
+The amplitude is the differential one, and the current is the mean drawn from the fixture `vreg` over each run's settled window, the least and greatest over the codes. Every corner covers 1.70 to 1.94 GHz, with the band's edges held by fast_hot at code 31 (10 MHz to spare) and slow_cold at code 0 (47 MHz). At tt the fine range is at least 1.44 times each step, against the 1.35 of the frequency plan. Code 0 at tt reaches 2.022 GHz, under the plan's 2.04 GHz.
 
 ## Still open
 
-- The least loop gain over the codes at slow_hot is 1.299 at code 7 against 1.3, and every loop-gain and current figure sits within about 1 % of its target, because the current spreads by 1.88 over the corners (K6). The proposed change is a gate bias that tracks the process, or a tail referred to the regulator's reference current, so that slow_hot gets about 15 % more current at the same fast_hot current.
-- Code 0 at tt is 2.022 GHz against the plan's 2.04 GHz (K8), which leaves 2.4 % for layout at slow_cold.
-- The tune bench takes 4.3 minutes a corner against its 2 minutes (K9, doc/benches.md).
-- The phase noise misses -120 dBc/Hz at every corner but fast_cold, -114.6 dBc/Hz at slow_hot, because the tank's loaded Q and power are low there (K10, doc/phase_noise.md).
-- The start-up from `en`, the current and pushing at `vreg`, and the stress are in doc/benches.md and doc/design_review.rst (K12). The regulator is not simulated here.
+- The least loop gain over the codes at slow_hot is 1.299 at code 7 against 1.3, and every loop-gain and current figure sits within about 1 % of its target, because the current spreads by 1.88 over the corners. The proposed change is a gate bias that tracks the process, or a tail referred to the regulator's reference current, so that slow_hot gets about 15 % more current at the same fast_hot current.
+- Code 0 at tt is 2.022 GHz against the plan's 2.04 GHz, which leaves 2.4 % for layout at slow_cold. Raising it would take away fixed capacitance that the pair and C_s need for the loop gain.
+- The tune bench takes 4.3 minutes a corner against its 2 minutes (Benches, section "Wall time").
+- The phase noise misses -120 dBc/Hz at every corner but fast_cold, -114.6 dBc/Hz at slow_hot, because the tank's loaded Q and power are low there (Phase noise, section "Analysis").
+- The start-up from `en`, the current and pushing at `vreg`, and the stress are in the Benches document and in the Design review (section "Findings from the core at schematic level"). The greatest stress is the tail switch's gate-source voltage, which follows `vreg`, and its margin stays open until the regulator exists. The regulator is not simulated here.
 
 ## Commands
 

@@ -33,11 +33,11 @@ Both pair devices and both tail resistors are stepped together, so one device's 
 | --- | --- | --- | --- |
 | sizing against `.noise` on a static case: a pair device at the core's operating point loaded by a tail resistor, the drain's density from 100 MHz to 1 GHz | 0.5 dB | -0.21 dB (device), -0.07 dB (resistor), -0.21 dB (both) | `noise_static` |
 | linearity in K: the wide-band part at K = 30 and 40 dB | 1 dB | -119.57 and -119.90 dBc/Hz, 0.33 dB apart | `base`, `gain` |
-| the sensitivity to `vreg` from a 20 mV tone at 1 MHz, read as frequency modulation, against the static step | none stated; a factor of 2 is 6 dB | 29.95 against 32.58 MHz/V, 0.92 (K14) | `tone` |
+| the sensitivity to `vreg` from a 20 mV tone at 1 MHz, read as frequency modulation, against the static step | none stated (a factor of 2 is 6 dB) | 29.95 against 32.58 MHz/V, 0.92 | `tone` |
 | the wide-band phase spectrum (Welch, three records) against a Leeson fit: slope from 300 kHz to 3 MHz, deviation of each bin, and the 1 MHz value against the period jitter | -20 dB/decade within 2 dB, 2 dB, 1 dB | -19.82 dB/decade, 1.05 dB, Welch -0.16 dB and fit -0.08 dB from the jitter's -119.83 dBc/Hz | `wide0` to `wide2` |
-| a shaped source on `vreg` (white behind a 1 MHz low-pass): the record's Welch value at 1 MHz against the bench's sum | 1 dB | -114.70 against -114.32 dBc/Hz, -0.39 dB; the fitted share of the source's shape gives 0.954 of the step's sensitivity | `shaped` |
+| a shaped source on `vreg` (white behind a 1 MHz low-pass): the record's Welch value at 1 MHz against the bench's sum | 1 dB | -114.70 against -114.32 dBc/Hz, -0.39 dB, and the fitted share of the source's shape gives 0.954 of the step's sensitivity | `shaped` |
 
-The run names are the folders of `make -j8 noise-method` on 2026-12-23 under build/noise_method. Each long record holds 40062 periods, and the three records' spectra (segments of 8192 periods, Hann, half overlap) are averaged bin by bin, with Q_L = 5.86 from the same runs. Every check meets its tolerance. The shaped run's post first stopped on two time points that print alike in its wrdata file; `measure::read_wrdata -repeated drop` now takes such a row out, and the post was run again on the same record.
+The run names are the folders of `make -j8 noise-method` on 2026-12-23 under build/noise_method. Each long record holds 40062 periods, and the three records' spectra (segments of 8192 periods, Hann, half overlap) are averaged bin by bin, with Q_L = 5.86 from the same runs. Every check meets its tolerance. The tone reads a lower sensitivity to `vreg` than the static step, so the bench's `vreg` term errs on the high side. The post-processing reads each record with `measure::read_wrdata -repeated drop`. Two time points closer than the printed digits print alike, and the option takes out the second row. The shaped run's record holds two such rows.
 
 ## The core's phase noise
 
@@ -52,7 +52,7 @@ From `make -j3 core-benches` on 2026-12-23 (bench `noise`, one run a corner, and
 | fast_cold | 16, 0.642 V | 1.82270 | -124.23 | -129.11 | -138.82 | -125.39 | -146.54 | -123.69 | -120.94 | -83.12 |
 | slow_hot, 80 % Q | 10, 0.437 V | 1.82211 | -112.77 | -133.58 | -139.88 | -122.95 | -148.80 | -122.50 | -112.33 | -79.48 |
 
-The row is -120 dBc/Hz at every corner. The core meets it at fast_cold only, and misses it by 5.4 dB at slow_hot and by 7.7 dB at slow_hot with the coil at 80 % Q (finding K10 of doc/design_review.rst). The 40 kHz estimate misses the stretch row's -100 dBc/Hz everywhere, set by the pair's flicker.
+The row is -120 dBc/Hz at every corner. The core meets it at fast_cold only, and misses it by 5.4 dB at slow_hot and by 7.7 dB at slow_hot with the coil at 80 % Q. The Design review carries the shortfall as an open finding (section "Findings from the core at schematic level"). The 40 kHz estimate misses the stretch row's -100 dBc/Hz everywhere, set by the pair's flicker.
 
 The figures behind them, from the same runs:
 
@@ -69,13 +69,13 @@ R_p and the loaded Q come from the passive tank's admittance at the same code an
 
 ## Analysis
 
-Leeson's formula with the bench's own tank power and loaded Q, L = 10 log[(2 k T / P_s) (f0 / (2 Q_L df))^2] + F, gives the wide-band part with a noise factor F of 3.05 dB at tt, 2.69 at slow_hot, 3.34 at slow_cold, 3.27 at fast_hot, 3.42 at fast_cold and 2.0 at slow_hot with the coil at 80 % Q (computed by hand from the table above). That agrees with the 3 dB that the architecture's probe gave, so the injected noise is of the expected size, and the shortfall lies in P_s and Q_L. The architecture's estimate took about 0.4 mW and a Q of 10, where the core has 0.23 mW and a loaded Q of 4.97 at slow_hot. The coil's own Q at its ports is about 10 at 27 C (doc/core_design.md), and the bank, the varactor, the pair's junctions and the coil's heating take the tank down to 5 to 7.
+Leeson's formula with the bench's own tank power and loaded Q, L = 10 log[(2 k T / P_s) (f0 / (2 Q_L df))^2] + F, gives the wide-band part with a noise factor F of 3.05 dB at tt, 2.69 at slow_hot, 3.34 at slow_cold, 3.27 at fast_hot, 3.42 at fast_cold and 2.0 at slow_hot with the coil at 80 % Q (computed from the table above, not printed by the bench). That agrees with the 3 dB that the architecture's probe gave, so the injected noise is of the expected size, and the shortfall lies in P_s and Q_L. The architecture's estimate took about 0.4 mW and a Q of 10, where the core has 0.23 mW and a loaded Q of 4.97 at slow_hot. The coil's own Q at its ports is about 10 at 27 C (Core design, section "Loop gain"), and the bank, the varactor, the pair's junctions and the coil's heating take the tank down to 5 to 7.
 
-To meet the row at slow_hot, the wide-band part has to come down by about 7 dB while the low-offset sum stays at -123.5 dBc/Hz. Doubling the loaded Q gives 6 dB and the tank power the rest, and the tank power at slow_hot is tied to the current spread over the corners (K6). The pair's flicker term is the largest low-offset one at every corner, 1.2 to 8.8 dB under the wide-band part, and it sets the 40 kHz estimate; a larger gate area lowers it.
+To meet the row at slow_hot, the wide-band part has to come down by about 7 dB while the low-offset sum stays at -123.5 dBc/Hz. Doubling the loaded Q gives 6 dB and the tank power the rest, and the tank power at slow_hot is tied to the current spread over the corners (Core design, section "Still open"). The pair's flicker term is the largest low-offset one at every corner, 1.2 to 8.8 dB under the wide-band part, and it sets the 40 kHz estimate. A larger gate area lowers it.
 
 ## Limits of the method
 
 - The sizing lumps each device's generators into a drain-source current at 1.82 GHz. The static check bounds the error that this brings for a biased pair device.
 - The pair's channel noise follows |i_d(t)|, which holds for a density proportional to the current. A density that follows gm would weigh the conduction peak differently.
-- The bank's off-state bias dividers and the enable switch are neither injected nor counted as low-offset sources. Their share of the tank's noise at 1.82 GHz is inside `left_out_pct`, and their low-offset paths run through the plates' and the tail node's bias, which was not stepped.
+- The bank's off-state bias dividers and the enable switch are neither injected nor counted as low-offset sources. Their share of the tank's noise at 1.82 GHz is inside `left_out_pct`, and their low-offset paths run through the plates' and the tail node's bias, which the bench does not step.
 - `vreg` is a fixture with the regulator's budget of 9 nV/rtHz, and the gate node's density is that of the divider alone.
