@@ -16,38 +16,9 @@ namespace eval capacitance {
     }
 }
 
-# complex numbers as {real imaginary}
-
-proc capacitance::add {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar + $br}] [expr {$ai + $bi}]
-}
-
-proc capacitance::subtract {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar - $br}] [expr {$ai - $bi}]
-}
-
-proc capacitance::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc capacitance::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {$br * $br + $bi * $bi}]
-    if {$size == 0} {
-        error "capacitance: division by a zero admittance or voltage"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
-}
-
 proc capacitance::between {a b fraction} {
-    add $a [multiply [subtract $b $a] [list $fraction 0.0]]
+    measure::complex_add $a \
+        [measure::complex_multiply [measure::complex_subtract $b $a] [list $fraction 0.0]]
 }
 
 # inputs
@@ -192,12 +163,13 @@ proc capacitance::read_ac {path} {
 # the drive run gives the plate's divider ratio and the probe run, with 1 A into the plate,
 # a second equation, so the units' and the plate's own admittance both come out
 proc capacitance::plate {parent_drive plate_drive parent_probe plate_probe} {
-    set across [subtract $parent_drive $plate_drive]
-    set units [divide {-1.0 0.0} [subtract [subtract $parent_probe $plate_probe] \
-        [divide [multiply $across $plate_probe] $plate_drive]]]
+    set across [measure::complex_subtract $parent_drive $plate_drive]
+    set units [measure::complex_divide {-1.0 0.0} \
+        [measure::complex_subtract [measure::complex_subtract $parent_probe $plate_probe] \
+            [measure::complex_divide [measure::complex_multiply $across $plate_probe] $plate_drive]]]
     dict create units $units \
-        plate [divide [multiply $units $across] $plate_drive] \
-        branch [divide [multiply $units $across] $parent_drive]
+        plate [measure::complex_divide [measure::complex_multiply $units $across] $plate_drive] \
+        branch [measure::complex_divide [measure::complex_multiply $units $across] $parent_drive]
 }
 
 proc capacitance::crossing {frequencies susceptances} {
@@ -260,7 +232,8 @@ proc capacitance::table {op omega branches} {
     set y1 [list $pair_gds [expr {$omega * $c1_total}]]
     set y2 [list $source_loss [expr {$omega * $c2}]]
     set gm [list $pair_gm [expr {-$omega * [dict get $rows pair_cm]}]]
-    set branch [divide [multiply $y1 $y2] [add $gm [add $y1 $y2]]]
+    set branch [measure::complex_divide [measure::complex_multiply $y1 $y2] \
+        [measure::complex_add $gm [measure::complex_add $y1 $y2]]]
     dict set rows branch [expr {[lindex $branch 1] / $omega}]
     dict set rows branch_g [lindex $branch 0]
 
@@ -274,14 +247,16 @@ proc capacitance::table {op omega branches} {
 
     # mosvar's cap is ddx(Qg) of one finger, so each finger's fringe 2 (cfrw w + cfrl l) is added
     set fingers [expr {$var_cap + 2 * ($var_cfrw * $var_w + $var_cfrl * $var_l)}]
-    set coupling [divide {1.0 0.0} [list $var_rk [expr {-1.0 / ($omega * $var_ck)}]]]
+    set coupling [measure::complex_divide {1.0 0.0} [list $var_rk [expr {-1.0 / ($omega * $var_ck)}]]]
     dict set rows var [expr {$var_m * $fingers + 2 * [lindex $coupling 1] / $omega + $var_cic}]
 
     # the oxide capacitance in series with its substrate node, as the model joins them
-    set substrate [divide {1.0 0.0} [list [expr {1.0 / $coil_rsub}] [expr {$omega * $coil_csub}]]]
+    set substrate [measure::complex_divide {1.0 0.0} \
+        [list [expr {1.0 / $coil_rsub}] [expr {$omega * $coil_csub}]]]
     set oxide [list 0.0 [expr {-1.0 / ($omega * $coil_cox)}]]
     dict set rows coil_oxide $coil_cox
-    dict set rows coil [expr {[lindex [divide {1.0 0.0} [add $oxide $substrate]] 1] / $omega}]
+    set coil [measure::complex_divide {1.0 0.0} [measure::complex_add $oxide $substrate]]
+    dict set rows coil [expr {[lindex $coil 1] / $omega}]
     dict set rows load $load
 
     set total 0.0
@@ -325,7 +300,8 @@ proc capacitance::voltage {ac node index} {
 
 # differential admittance, from 1 A into outp and out of outn
 proc capacitance::differential {ac index} {
-    divide {1.0 0.0} [subtract [voltage $ac v(outp) $index] [voltage $ac v(outn) $index]]
+    measure::complex_divide {1.0 0.0} \
+        [measure::complex_subtract [voltage $ac v(outp) $index] [voltage $ac v(outn) $index]]
 }
 
 proc capacitance::switched {rows solved plate name omega} {

@@ -20,7 +20,7 @@ proc rate {file} {
     set outn [dict get $data v(outn)]
     measure::at_rest $outp 0.1
     measure::at_rest $outn 0.1
-    set difference [lmap p $outp n $outn {expr {$p - $n}}]
+    set difference [measure::differential $outp $outn]
     set envelope [measure::envelope $times $difference -from $fit_from]
 
     set fit_to [lindex $times end]
@@ -33,17 +33,8 @@ proc rate {file} {
     }
     measure::common_mode $times $outp $outn 0.10 -from $fit_from
 
-    set rises {}
-    foreach time [measure::crossings $times $difference -from $fit_from] {
-        if {$time > $fit_to} {
-            break
-        }
-        lappend rises $time
-    }
-    if {[llength $rises] < 3} {
-        error "fewer than 2 small-signal periods between $fit_from s and $fit_to s"
-    }
-    set frequency [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+    set rises [measure::crossings $times $difference -from $fit_from -to $fit_to]
+    set frequency [measure::crossings_frequency $rises 3]
     return [list [measure::growth_rate $envelope -from $fit_from -to $fit_to] $frequency]
 }
 

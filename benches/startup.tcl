@@ -24,10 +24,6 @@ set stop 0.05
 # the remaining swing is read over the last stop_window of the run
 set stop_window 5e-9
 
-proc differential {outp outn} {
-    lmap p $outp n $outn {expr {$p - $n}}
-}
-
 proc wave {file} {
     set data [measure::read_wrdata $file]
     foreach name {v(outp) v(outn)} {
@@ -48,7 +44,7 @@ proc reference_amplitude {file} {
     set times [dict get $data time]
     set outp [dict get $data v(outp)]
     set outn [dict get $data v(outn)]
-    set envelope [measure::envelope $times [differential $outp $outn] -from $settle]
+    set envelope [measure::envelope $times [measure::differential $outp $outn] -from $settle]
     measure::settled $envelope $reference_window $settling
     set amplitude [lindex $envelope end]
     measure::amplitude_floor $amplitude $floor
@@ -66,10 +62,10 @@ proc start {file reference} {
     }
     set outp [dict get $data v(outp)]
     set outn [dict get $data v(outn)]
-    set difference [differential $outp $outn]
+    set difference [measure::differential $outp $outn]
 
     lassign [measure::samples_between $times $rise $fall $outp $outn] on_times on_outp on_outn
-    set envelope [measure::envelope $on_times [differential $on_outp $on_outn]]
+    set envelope [measure::envelope $on_times [measure::differential $on_outp $on_outn]]
     measure::settled $envelope $settling_window $settling
     set amplitude [lindex $envelope end]
     measure::amplitude_floor $amplitude $floor

@@ -29,7 +29,7 @@ foreach code $codes {
             set outp [dict get $data v(outp)]
             set outn [dict get $data v(outn)]
             measure::steady_oscillation $times $outp $outn $settle $limits
-            set difference [lmap p $outp n $outn {expr {$p - $n}}]
+            set difference [measure::differential $outp $outn]
             set frequency [measure::frequency $times $difference $periods -from $settle]
             set supply [measure::mean $times [dict get $data v(vreg)] -from $settle]
             if {$shift == 0} {

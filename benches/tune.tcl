@@ -26,7 +26,7 @@ for {set code 0} {$code < 32} {incr code} {
             set supply [dict get $data i(bvreg)]
             measure::at_rest $outp 0.1
             measure::at_rest $outn 0.1
-            set difference [lmap p $outp n $outn {expr {$p - $n}}]
+            set difference [measure::differential $outp $outn]
             set envelope [measure::envelope $times $difference -from $settle]
             measure::settled $envelope $window 0.02
             set amplitude [lindex $envelope end]

@@ -54,27 +54,17 @@ proc hamor::spiral_model_check {parameters} {
     return $parameters
 }
 
-# complex numbers as {re im}
-proc hamor::complex_divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
-}
-
-proc hamor::complex_add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
 # differential impedance from LA to LB with LC on ground
 proc hamor::spiral_port {values frequency} {
     dict with values {}
     set omega [expr {2 * acos(-1) * $frequency}]
     set series [list [expr {2 * $r_half}] [expr {2 * $omega * ($l_half + $mutual)}]]
-    set substrate [complex_divide [list $r_substrate 0] [list 1 [expr {$omega * $r_substrate * $c_substrate}]]]
-    set shunt [complex_add [list 0 [expr {-1 / ($omega * $c_oxide)}]] $substrate]
-    set admittance [complex_add [complex_divide {1 0} $series] [complex_divide {0.5 0} $shunt]]
-    lassign [complex_divide {1 0} $admittance] re im
+    set substrate [measure::complex_divide [list $r_substrate 0] \
+        [list 1 [expr {$omega * $r_substrate * $c_substrate}]]]
+    set shunt [measure::complex_add [list 0 [expr {-1 / ($omega * $c_oxide)}]] $substrate]
+    set admittance [measure::complex_add [measure::complex_divide {1 0} $series] \
+        [measure::complex_divide {0.5 0} $shunt]]
+    lassign [measure::complex_divide {1 0} $admittance] re im
     return [dict create l [expr {$im / $omega}] q [expr {$im / $re}]]
 }
 

@@ -1,5 +1,5 @@
 package ifneeded measure 0.1 [list apply {{dir} {
-    foreach name {measure noise startup stress} {
+    foreach name {measure noise startup stress complex} {
         source [file join $dir $name.tcl]
     }
 }} $dir]

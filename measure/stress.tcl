@@ -228,7 +228,7 @@ proc measure::steady_oscillation {times outp outn from limits} {
     }
     at_rest $outp [dict get $limits rest]
     at_rest $outn [dict get $limits rest]
-    set difference [lmap p $outp n $outn {expr {$p - $n}}]
+    set difference [differential $outp $outn]
     set envelope [envelope $times $difference -from $from]
     settled $envelope [dict get $limits window] [dict get $limits settling]
     set amplitude [lindex $envelope end]

@@ -133,7 +133,8 @@ set tune_b [bench_waveforms::write_folder [file join $benches_folder tune_b] [tu
 
 proc tune_variant {name changes {removed {}}} {
     global tune_a benches_folder
-    return [bench_waveforms::vary_folder $tune_a [file join $benches_folder $name] $changes $removed]
+    set changes [dict map {run options} $changes {linsert $options 0 bench_waveforms::write_run}]
+    return [files::vary_folder $tune_a [file join $benches_folder $name] $changes $removed]
 }
 
 test tune-figures {figures of the 64 planted runs against their hand values} -body {
@@ -253,7 +254,8 @@ bench_waveforms::write_admittance [file join $growth admittance-31-0.txt] -4.45e
 
 proc growth_variant {name changes {removed {}}} {
     global growth benches_folder
-    return [bench_waveforms::vary_folder $growth [file join $benches_folder $name] $changes $removed]
+    set changes [dict map {run options} $changes {linsert $options 0 bench_waveforms::write_run}]
+    return [files::vary_folder $growth [file join $benches_folder $name] $changes $removed]
 }
 
 test loop-gain-figures {rates and loop gains against their hand values} -body {

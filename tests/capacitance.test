@@ -54,7 +54,7 @@ test capacitance-table-hand {C_s, the gm-aware branch and the total against the 
 # 0.1 and (1 + j 1e-5) / (j 1.4e-4) V, and the branch is j 1e-4 * 4e-5 / 1.4e-4 = j 2.857e-5 S
 test capacitance-plate-hand {units, plate and branch from the drive and probe voltages} -body {
     set solved [capacitance::plate {1.0 0.0} [list [expr {1 / 1.4}] 0.0] {0.1 0.0} \
-        [capacitance::divide {1.0 1e-5} {0.0 1.4e-4}]]
+        [measure::complex_divide {1.0 1e-5} {0.0 1.4e-4}]]
     list [capacitance_near [lindex [dict get $solved units] 1] 1e-4 1e-6] \
         [capacitance_near [lindex [dict get $solved plate] 1] 4e-5 1e-6] \
         [capacitance_near [lindex [dict get $solved branch] 1] 2.857143e-5 1e-6]
@@ -133,14 +133,14 @@ proc capacitance_run {name args} {
             foreach run {drive direct} {
                 set coil [expr {$run eq "drive" ? -1.0 / ($omega * 6e-9) : 0.0}]
                 set side [list 1e-4 [expr {$omega * $total * [dict get $options $run] + $coil}]]
-                set outp [capacitance::divide {1.0 0.0} $side]
-                set row [list $f {*}$outp {*}[capacitance::subtract {0.0 0.0} $outp]]
+                set outp [measure::complex_divide {1.0 0.0} $side]
+                set row [list $f {*}$outp {*}[measure::complex_subtract {0.0 0.0} $outp]]
                 if {$run eq "drive"} {
-                    lappend row {*}[capacitance::multiply $outp {0.5 0.0}]
+                    lappend row {*}[measure::complex_multiply $outp {0.5 0.0}]
                     dict for {plate pair} $plates {
                         lassign $pair units own
-                        set parent [expr {[string match pb* $plate] ? $outp : [capacitance::multiply $outp {0.5 0.0}]}]
-                        lappend row {*}[capacitance::multiply $parent [list [expr {$units / ($units + $own)}] 0.0]]
+                        set parent [expr {[string match pb* $plate] ? $outp : [measure::complex_multiply $outp {0.5 0.0}]}]
+                        lappend row {*}[measure::complex_multiply $parent [list [expr {$units / ($units + $own)}] 0.0]]
                     }
                 }
                 dict lappend columns $run $row
@@ -148,7 +148,7 @@ proc capacitance_run {name args} {
             dict for {plate pair} $plates {
                 lassign $pair units own
                 set across [list 0.0 [expr {$omega * ($units + $own)}]]
-                set voltage [capacitance::divide [list 1.0 [expr {0.1 * $omega * $units}]] $across]
+                set voltage [measure::complex_divide [list 1.0 [expr {0.1 * $omega * $units}]] $across]
                 dict lappend columns probe$plate [list $f 0.1 0.0 0.1 0.0 {*}$voltage]
             }
         }

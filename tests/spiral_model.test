@@ -183,6 +183,8 @@ test spiral-unknown {a parameter the model does not have} -body {
 test spiral-plain-tclsh {the model runs in plain tclsh} -body {
     global root
     set script [join [list \
+        [list lappend auto_path [file join $root measure]] \
+        {package require measure} \
         [list source [file join $root hamor hamor.tcl]] \
         [list source [file join $root hamor spiral_model.tcl]] \
         {puts [format %.3e [dict get [hamor::spiral_model {w 10 s 2.5 d 200 nr_r 4 q 8}] l_diff]]}] \n]

@@ -74,7 +74,8 @@ set startup_figures_a [list \
 
 proc startup_variant {name changes {removed {}}} {
     global startup_a startup_folder
-    return [startup_waveforms::vary_folder $startup_a [file join $startup_folder $name] $changes $removed]
+    set changes [dict map {run options} $changes {linsert $options 0 [startup_waveforms::writer $run]}]
+    return [files::vary_folder $startup_a [file join $startup_folder $name] $changes $removed]
 }
 
 # the measures

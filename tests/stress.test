@@ -70,7 +70,7 @@ proc stress_variant {name file map {changes {}}} {
         set channel [open $path]
         set text [read $channel]
         close $channel
-        stress_waveforms::write_text $path [string map $map $text]
+        files::write_text $path [string map $map $text]
     }
     return $folder
 }
@@ -181,7 +181,7 @@ test stress-pull-down-reversed {a pull-down written with its drain on vss} -body
     set channel [open $path]
     set text [read $channel]
     close $channel
-    stress_waveforms::write_text $path [string map {"xmd0 bias0 b0 vss vss" "xmd0 vss b0 bias0 vss"} $text]
+    files::write_text $path [string map {"xmd0 bias0 b0 vss vss" "xmd0 vss b0 bias0 vss"} $text]
     stress_off stress $folder {lv_peak_v 1.500 0.001 lv_peak_switch_v 1.200 0.001} \
         {{lv_peak_v at xmd0 gate-source, code 0, vtune 1.0 V, *}}
 } -result {}
@@ -207,7 +207,7 @@ test stress-port-map {ports mapped through the x1 line} -body {
         set channel [open $file]
         set text [read $channel]
         close $channel
-        stress_waveforms::write_text $file [string map {v(vreg) v(vcore)} $text]
+        files::write_text $file [string map {v(vreg) v(vcore)} $text]
     }
     stress_off stress $folder $stress_figures_a $stress_lines_a
 } -result {}
@@ -241,7 +241,7 @@ test stress-column-missing {a device node that the run did not save} -body {
             join [lreplace [regexp -all -inline {\S+} $line] $index $index] " "
         }
     }]
-    stress_waveforms::write_text $path [join $kept \n]\n
+    files::write_text $path [join $kept \n]\n
     stress_failure $folder
 } -result {1 {code 0 at vtune 0.2: xmco3 source on co3n: no column v(x1.co3n) in stress-0-0.2.txt}}
 

@@ -142,7 +142,7 @@ test supply-column-missing {a run without v(vreg)} -body {
             join [lreplace [regexp -all -inline {\S+} $line] 4 4] " "
         }
     }]
-    stress_waveforms::write_text $path [join $kept \n]\n
+    files::write_text $path [join $kept \n]\n
     supply_failure $folder
 } -result {1 {code 0 at vreg 50 mV: no column v(vreg) in supply-0-50.txt}}
 
@@ -158,7 +158,7 @@ test supply-garbled {a run cut off inside a line} -body {
     set channel [open $path]
     set lines [lrange [split [read $channel] \n] 0 300]
     close $channel
-    stress_waveforms::write_text $path [join [lreplace $lines end end [string range [lindex $lines end] 0 30]] \n]
+    files::write_text $path [join [lreplace $lines end end [string range [lindex $lines end] 0 30]] \n]
     supply_failure $folder
 } -match glob -result {1 {code 0 at vreg 0 mV: read_wrdata: '*supply-0-0.txt' line 301 has 2 fields, the header has 6}}
 

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval bench_waveforms {
     variable samples_per_period 20
 }
@@ -28,9 +30,7 @@ proc bench_waveforms::write_run {path args} {
             [expr {$offset + ($even - $swing / 2) * $sine}] [expr {-$current}]]
         set phase [expr {$phase + 2 * $pi * (1 - $pull * ($swing / $limit) ** 2) / $samples_per_period}]
     }
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::write_text $path $text
 }
 
 # plan maps a run's name to the options of write_run
@@ -40,16 +40,6 @@ proc bench_waveforms::write_folder {folder plan} {
         write_run [file join $folder $name.txt] {*}$options
     }
     return $folder
-}
-
-# a copy of a folder with some runs written anew and some taken out
-proc bench_waveforms::vary_folder {from folder changes {removed {}}} {
-    file delete -force $folder
-    file copy $from $folder
-    foreach name $removed {
-        file delete [file join $folder $name.txt]
-    }
-    return [write_folder $folder $changes]
 }
 
 # the admittance of a parallel tank of 1 pF and 10 nH, whose pole grows at sigma,
@@ -63,7 +53,5 @@ proc bench_waveforms::write_admittance {path sigma} {
         set w [expr {2 * $pi * $frequency}]
         append text [format "%.10e %.6e %.6e\n" $frequency $conductance [expr {$w * 1e-12 - 1 / ($w * 10e-9)}]]
     }
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::write_text $path $text
 }

@@ -1,14 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval startup_waveforms {
     variable samples_per_period 8
     variable rise 10e-9
     variable fall 0.5e-6
     variable window 0.3e-6
-}
-
-proc startup_waveforms::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # the differential amplitude grows as seed exp(sigma t) from en rising and is squashed toward
@@ -48,7 +44,7 @@ proc startup_waveforms::write_start {path args} {
         append text [format "%.10e %.6e %.6e %.3f\n" $t [expr {$common + $amplitude * $sine / 2}] \
             [expr {$common - $amplitude * $sine / 2}] $coil_q]
     }
-    write_text $path $text
+    files::write_text $path $text
 }
 
 # a steady differential amplitude from the first sample, 100 ns long
@@ -68,27 +64,21 @@ proc startup_waveforms::write_settled {path args} {
         append text [format "%.10e %.6e %.6e\n" [expr {$i * $step}] [expr {$common + $amplitude * $sine / 2}] \
             [expr {$common - $amplitude * $sine / 2}]]
     }
-    write_text $path $text
+    files::write_text $path $text
+}
+
+proc startup_waveforms::writer {name} {
+    if {[string match start-* $name]} {
+        return [namespace current]::write_start
+    }
+    return [namespace current]::write_settled
 }
 
 # plan maps start-CODE and settled-CODE to the options of their writer
 proc startup_waveforms::write_folder {folder plan} {
     file mkdir $folder
     dict for {name options} $plan {
-        if {[string match start-* $name]} {
-            write_start [file join $folder $name.txt] {*}$options
-        } else {
-            write_settled [file join $folder $name.txt] {*}$options
-        }
+        [writer $name] [file join $folder $name.txt] {*}$options
     }
     return $folder
-}
-
-proc startup_waveforms::vary_folder {from folder changes {removed {}}} {
-    file delete -force $folder
-    file copy $from $folder
-    foreach name $removed {
-        file delete [file join $folder $name.txt]
-    }
-    return [write_folder $folder $changes]
 }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval stress_waveforms {
     variable samples_per_period 8
 
@@ -66,15 +68,7 @@ proc stress_waveforms::write_run {path frequency columns args} {
         }
         append text $row\n
     }
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc stress_waveforms::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::write_text $path $text
 }
 
 # a stress run folder at 2 GHz; changes maps a run (stress-31-0.2) to the columns
@@ -85,8 +79,8 @@ proc stress_waveforms::write_folder {folder changes} {
     variable base
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder cells.spice] $cells
-    write_text [file join $folder run.sp] $deck
+    files::write_text [file join $folder cells.spice] $cells
+    files::write_text [file join $folder run.sp] $deck
     foreach run {stress-31-0.2 stress-31-1.0 stress-0-0.2 stress-0-1.0} {
         set columns $base
         set options {}
