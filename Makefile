@@ -5,7 +5,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 CELLS := $(filter-out hamor_vco_params,$(basename $(notdir $(wildcard cells/hamor_*.tcl))))
 GDS := $(CELLS:%=build/gds/%.gds)
-LIBRARY := $(wildcard hamor/*.tcl) hamor/extblock.py cells/hamor_vco_params.tcl
+LIBRARY := $(wildcard hamor/*.tcl) $(wildcard measure/*.tcl) hamor/extblock.py cells/hamor_vco_params.tcl
 
 .PHONY: all gds table check signoff test core-benches noise-method clean
 .DELETE_ON_ERROR:

@@ -198,7 +198,7 @@ noise_bench_base $noise_a -20
 
 proc noise_bench_variant {name} {
     global noise_a noise_bench_folder
-    noise_waveforms::vary_folder $noise_a [file join $noise_bench_folder $name]
+    files::vary_folder $noise_a [file join $noise_bench_folder $name]
 }
 
 # The printed figures are rounded to their last digit, so each tolerance is a little over half
@@ -437,7 +437,7 @@ noise_bench_static_write $static_a both 0.0
 
 proc noise_bench_static_variant {name} {
     global static_a noise_bench_folder
-    noise_waveforms::vary_folder $static_a [file join $noise_bench_folder $name]
+    files::vary_folder $static_a [file join $noise_bench_folder $name]
 }
 
 # the printed worst against the greatest of the printed offsets, and whether it is within
@@ -568,7 +568,7 @@ noise_bench_method_post $method_a tone {noise tt_periods_6000.0_tone_amplitude_2
 
 proc noise_bench_method_variant {name} {
     global method_a noise_bench_folder
-    noise_waveforms::vary_folder $method_a [file join $noise_bench_folder $name]
+    files::vary_folder $method_a [file join $noise_bench_folder $name]
 }
 
 set method_bench_a [noise_bench_run noise_method $method_a]

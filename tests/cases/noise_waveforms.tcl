@@ -1,12 +1,9 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval noise_waveforms {
     variable samples_per_period 20
 }
 
-proc noise_waveforms::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # gaussian samples by box-muller on rand(), from a fixed seed
 proc noise_waveforms::gaussian {count seed} {
@@ -100,7 +97,7 @@ proc noise_waveforms::write_run {path args} {
         append text [format "%.10e %.6e %.6e" [expr {$start + $k * $period / $samples}] \
             [expr {($even + 0.5) * $v}] [expr {($even - 0.5) * $v}]] $constants \n
     }
-    write_text $path $text
+    files::write_text $path $text
 }
 
 # the admittance of a parallel tank of R, L and C, over the noise bench's sweep of 0.8 to 1.2 times 1.82 GHz
@@ -113,7 +110,7 @@ proc noise_waveforms::write_tank {path resistance inductance capacitance} {
         append text [format "%.10e %.10e %.10e\n" $frequency [expr {1.0 / $resistance}] \
             [expr {$w * $capacitance - 1 / ($w * $inductance)}]]
     }
-    write_text $path $text
+    files::write_text $path $text
 }
 
 # "name = value" lines, as the deck echoes its sizing and a post prints its figures
@@ -122,7 +119,7 @@ proc noise_waveforms::write_values {path values} {
     dict for {name value} $values {
         append text "$name = $value\n"
     }
-    write_text $path $text
+    files::write_text $path $text
 }
 
 # rows of frequency, then device and resistor densities in V/rtHz, with their total
@@ -131,7 +128,7 @@ proc noise_waveforms::write_noise {path rows} {
     foreach {frequency device resistor} $rows {
         append text [format "%g %.6E %.6E %.6E\n" $frequency [expr {hypot($device, $resistor)}] $device $resistor]
     }
-    write_text $path $text
+    files::write_text $path $text
 }
 
 # white noise of the one-sided density (V^2/Hz) times gain, sampled at 10 ps from 20 ns
@@ -147,11 +144,6 @@ proc noise_waveforms::write_static {path density gain seed} {
         append text [format "%.10e %.10e\n" [expr {$i * $step}] [expr {0.71 + $scale * $sample}]]
         incr i
     }
-    write_text $path $text
+    files::write_text $path $text
 }
 
-proc noise_waveforms::vary_folder {from folder} {
-    file delete -force $folder
-    file copy $from $folder
-    return $folder
-}
