@@ -147,6 +147,21 @@ bstep2 x1.sn outn i = {pair_step} * v(conduction2)
 bstep3 x1.tail x1.sp i = {tail_step} * (v(x1.tail) - v(x1.sp)) / {tail_resistance}
 bstep4 x1.tail x1.sn i = {tail_step} * (v(x1.tail) - v(x1.sn)) / {tail_resistance}
 
+* a current beside the enable switch, and into each bit's plate bias node
+ienable vreg x1.tail dc 0 ac 0
+ibias0 0 x1.bias0 dc 0 ac 0
+ibias1 0 x1.bias1 dc 0 ac 0
+ibias2 0 x1.bias2 dc 0 ac 0
+ibias3 0 x1.bias3 dc 0 ac 0
+ibias4 0 x1.bias4 dc 0 ac 0
+
+* mean of each bit's two plates
+bplate0 plate0 0 v = (v(x1.pb0p) + v(x1.pb0n)) / 2
+bplate1 plate1 0 v = (v(x1.pb1p) + v(x1.pb1n)) / 2
+bplate2 plate2 0 v = (v(x1.pb2p) + v(x1.pb2n)) / 2
+bplate3 plate3 0 v = (v(x1.pb3p) + v(x1.pb3n)) / 2
+bplate4 plate4 0 v = (v(x1.pb4p) + v(x1.pb4n)) / 2
+
 * parameters that the control block reads and echoes
 .csparam noise_gain = {noise_gain}
 .csparam sample = {sample}
@@ -299,7 +314,7 @@ foreach name $names
   set k = "$&next"
 end
 let share = 1 - $included / $total
-echo left_out_share = $&share >> sizing.txt
+echo tank_left_out_share = $&share >> sizing.txt
 
 * low-offset densities at 1 MHz where each source acts
 alter iz1 acmag = 1
@@ -324,6 +339,51 @@ let density = (onoise_n.x1.xrtp.nr1 / $transfer) ^ 2
 echo tail_total = $&density >> sizing.txt
 destroy all
 alter iz5 acmag = 0
+
+* the enable switch with its gate drive, as a current beside the switch, and each
+* bit's plate bias at the mean of its plates, at 1 MHz and 40 kHz
+alter ienable acmag = 1
+foreach offset 1e6 40e3
+  if $offset > 1e5
+    set suffix = ""
+  else
+    set suffix = "_40k"
+  end
+  ac lin 1 $offset $offset
+  let transfer = mag(v(x1.tail))
+  set transfer = "$&transfer"
+  noise v(x1.tail) ienable lin 1 $offset $offset 1
+  let density = sqrt(onoise_n.x1.xmen.nsg13_lv_pmos ^ 2 + onoise_n.x1.xmenp.nsg13_lv_pmos ^ 2 + onoise_n.x1.xmenn.nsg13_lv_nmos ^ 2) / $transfer
+  echo enable_density{$suffix} = $&density >> sizing.txt
+  destroy all
+  foreach bit 0 1 2 3 4
+    set names = ( onoise_n.x1.xrd{$bit}t.nr1 onoise_n.x1.xrd{$bit}b.nr1 onoise_n.x1.xmd{$bit}.nsg13_lv_nmos )
+    set names = ( $names onoise_n.x1.xrb{$bit}p.nr1 onoise_n.x1.xrb{$bit}n.nr1 )
+    if $bit > 2
+      set names = ( $names onoise_n.x1.xrco{$bit}p.nr1 onoise_n.x1.xrco{$bit}n.nr1 )
+    end
+    noise v(plate$bit) ienable lin 1 $offset $offset 1
+    let squares = 0
+    foreach name $names
+      let squares = squares + $name ^ 2
+    end
+    let density = sqrt(squares)
+    echo bias{$bit}_density{$suffix} = $&density >> sizing.txt
+    destroy all
+  end
+end
+alter ienable acmag = 0
+
+* each bias node's resistance, for a step of about 10 mV
+set bias_currents = ( )
+foreach bit 0 1 2 3 4
+  alter ibias$bit acmag = 1
+  ac lin 1 1e3 1e3
+  let current = 0.01 / mag(v(x1.bias$bit))
+  set bias_currents = ( $bias_currents "$&current" )
+  destroy all
+  alter ibias$bit acmag = 0
+end
 
 alter ven dc = 0
 alter iztank acmag = 1
@@ -359,10 +419,11 @@ end
 alterparam shaped_density = 0
 alterparam tone_amplitude = 0
 alterparam noise_on = 1
-* steps of 10 mV on vreg, 1.5 uA into the gate node, and 1 % of each pair device's
-* conduction current and of each tail resistor's current; group 0 is the base run
+* steps of 10 mV on vreg, 1.5 uA into the gate node, 1 % of each pair device's conduction
+* current, of each tail resistor's current and of the enable switch's, and about 10 mV on
+* each bit's plate bias; group 0 is the base run
 set group = 0
-foreach source base vreg gate pair tail
+foreach source base vreg gate pair tail enable bias0 bias1 bias2 bias3 bias4
   foreach sign 1 -1
     set skip = 0
     if $group = 0
@@ -379,23 +440,42 @@ foreach source base vreg gate pair tail
       alterparam tail_step = $&tail_step
       let length = 45n + 27n * ($group = 0)
       set length = "$&length"
+      let enable_step = 0.02 * $pair_current * $sign * ($group = 5)
       set vreg_step = "$&vreg_step"
       set gate_step = "$&gate_step"
+      set enable_step = "$&enable_step"
       reset
       alter vvt dc = $tune
       alter vvstep dc = $vreg_step
       alter igate dc = $gate_step
+      alter ienable dc = $enable_step
       alter @n.xr1z.nsg13_lv_pmos[factuo] = 1e-6
       alter @n.xr2z.nsg13_lv_pmos[factuo] = 1e-6
-      save outp outn x1.gate vreg
-      tran 4p $length 0 4p
-      if $group = 0
-        wrdata step-base.txt v(outp) v(outn) v(x1.gate) v(vreg)
-      else
+      if $group > 5
+        let bit = $group - 6
+        set bit = "$&bit"
+        let position = $group - 5
+        set position = "$&position"
+        let current = $sign * $bias_currents[$position]
+        alter ibias$bit dc = $&current
+        save outp outn x1.gate vreg x1.pb{$bit}p x1.pb{$bit}n
+        tran 4p $length 0 4p
         if $sign > 0
-          wrdata step-{$source}-up.txt v(outp) v(outn) v(x1.gate) v(vreg)
+          wrdata step-{$source}-up.txt v(outp) v(outn) v(x1.gate) v(vreg) v(x1.pb{$bit}p) v(x1.pb{$bit}n)
         else
-          wrdata step-{$source}-down.txt v(outp) v(outn) v(x1.gate) v(vreg)
+          wrdata step-{$source}-down.txt v(outp) v(outn) v(x1.gate) v(vreg) v(x1.pb{$bit}p) v(x1.pb{$bit}n)
+        end
+      else
+        save outp outn x1.gate vreg
+        tran 4p $length 0 4p
+        if $group = 0
+          wrdata step-base.txt v(outp) v(outn) v(x1.gate) v(vreg)
+        else
+          if $sign > 0
+            wrdata step-{$source}-up.txt v(outp) v(outn) v(x1.gate) v(vreg)
+          else
+            wrdata step-{$source}-down.txt v(outp) v(outn) v(x1.gate) v(vreg)
+          end
         end
       end
       destroy all

@@ -15,6 +15,8 @@ set floor_margin 10.0
 set left_out_limit 0.05
 set pair_share 0.01
 set tail_share 0.01
+set enable_share 0.01
+set bits {0 1 2 3 4}
 set segment 8192
 set shaped_corner 1e6
 set fit_low 300e3
@@ -60,16 +62,21 @@ proc noise::read {folder name args} {
 }
 
 set wanted {target code vtune noise_gain sample coil_q_scale pair_current tail_resistance vreg_density noise_on
-    shaped_density tone_amplitude temperature stream left_out_share pair_flicker gate_density tail_total}
+    shaped_density tone_amplitude temperature stream tank_left_out_share pair_flicker gate_density tail_total
+    enable_density enable_density_40k}
 for {set k 1} {$k <= 17} {incr k} {
     lappend wanted density_$k
+}
+foreach bit $bits {
+    lappend wanted bias${bit}_density bias${bit}_density_40k
 }
 set sizing [measure::read_values [file join $folder sizing.txt] $wanted]
 set target [dict get $sizing target]
 set gain [dict get $sizing noise_gain]
-if {[dict get $sizing left_out_share] > $left_out_limit} {
-    error [format "the injected sources leave out %.1f %% of the tank's noise at the target, over %.0f %%" \
-        [expr {100 * [dict get $sizing left_out_share]}] [expr {100 * $left_out_limit}]]
+# this share sees only the tank's differential noise at the target, not the low-offset paths
+if {[dict get $sizing tank_left_out_share] > $left_out_limit} {
+    error [format "the injected sources leave out %.1f %% of the tank's differential noise at the target, over %.0f %%" \
+        [expr {100 * [dict get $sizing tank_left_out_share]}] [expr {100 * $left_out_limit}]]
 }
 set gain_db [expr {10 * log10($gain)}]
 set pair_current [dict get $sizing pair_current]
@@ -99,7 +106,8 @@ set q_loaded [expr {acos(-1) * [dict get $resonance frequency] * [dict get $reso
 set tank_power [expr {$amplitude ** 2 / (2 * $tank_resistance)}]
 
 # static steps
-set step_names {base vreg-up vreg-down gate-up gate-down pair-up pair-down tail-up tail-down}
+set sources [concat {vreg gate pair tail enable} [lmap bit $bits {string cat bias $bit}]]
+set step_names [concat base {*}[lmap source $sources {list $source-up $source-down}]]
 foreach name $step_names {
     set data [noise::read $folder step-$name.txt]
     if {[catch {
@@ -108,6 +116,10 @@ foreach name $step_names {
         set times [dict get $data time]
         set gate($name) [measure::mean $times [dict get $data v(x1.gate)] -from $step_from]
         set vreg($name) [measure::mean $times [dict get $data v(vreg)] -from $step_from]
+        if {[regexp {^bias(\d)-} $name - bit]} {
+            set plates [lmap p [dict get $data v(x1.pb${bit}p)] n [dict get $data v(x1.pb${bit}n)] {expr {($p + $n) / 2}}]
+            set plate($name) [measure::mean $times $plates -from $step_from]
+        }
     } message]} {
         error "step-$name.txt: $message"
     }
@@ -128,7 +140,7 @@ proc pair_of {name} {
     list $frequency($name-down) $frequency($name-up)
 }
 set curvature 0
-foreach name {vreg gate pair tail} {
+foreach name $sources {
     lassign [pair_of $name] down up
     if {$up == $down} {
         error "$name: the steps up and down give the same frequency, [format %.6g $up] Hz"
@@ -146,6 +158,16 @@ set sensitivity(pair) [expr {[measure::sensitivity [list -$current_step $current
 set current_step [expr {$tail_share * $pair_current}]
 set sensitivity(tail) [expr {[measure::sensitivity [list -$current_step $current_step] [pair_of tail]] / 2}]
 
+# the enable switch carries both sides' current; each bias node is read at its plates
+set current_step [expr {$enable_share * 2 * $pair_current}]
+set sensitivity(enable) [measure::sensitivity [list -$current_step $current_step] [pair_of enable]]
+foreach bit $bits {
+    if {[catch {measure::sensitivity [list $plate(bias$bit-down) $plate(bias$bit-up)] [pair_of bias$bit]} value]} {
+        error "bias$bit: $value"
+    }
+    set sensitivity(bias$bit) $value
+}
+
 # low-offset part, each source counted whole at 1 MHz
 set tail_flicker [expr {[dict get $sizing tail_total] - [dict get $sizing density_5]}]
 if {$tail_flicker <= 0} {
@@ -155,21 +177,34 @@ set density(vreg) [dict get $sizing vreg_density]
 set density(gate) [dict get $sizing gate_density]
 set density(pair) [expr {sqrt([dict get $sizing pair_flicker])}]
 set density(tail) [expr {sqrt($tail_flicker)}]
+set density(enable) [dict get $sizing enable_density]
+foreach bit $bits {
+    set density(bias$bit) [dict get $sizing bias${bit}_density]
+}
 set two [expr {10 * log10(2)}]
-foreach name {vreg gate pair tail} {
+foreach name $sources {
     if {[catch {measure::low_offset_level $sensitivity($name) $density($name) $offset} level]} {
         error "$name: $level"
     }
     set term($name) [expr {$level + ($name in {pair tail} ? $two : 0)}]
 }
-set low [measure::level_sum [list $term(vreg) $term(gate) $term(pair) $term(tail)]]
+set low [measure::level_sum [lmap name $sources {set term($name)}]]
 set total [measure::level_sum [list $wide $low]]
 
-# at 40 kHz white terms rise as 1/df^2 and flicker terms as 1/df^3
+# at 40 kHz white terms rise as 1/df^2 and flicker terms as 1/df^3, and the
+# enable switch and the bias nodes take their own densities there
 set ratio [expr {$offset / $leeson_offset}]
 set white_40k [measure::level_sum [list $wide $term(vreg) $term(gate)]]
 set flicker_40k [measure::level_sum [list $term(pair) $term(tail)]]
-set at_40k [measure::level_sum [list [expr {$white_40k + 20 * log10($ratio)}] [expr {$flicker_40k + 30 * log10($ratio)}]]]
+set own_40k {}
+foreach name [lrange $sources 4 end] {
+    set density_40k [dict get $sizing ${name}_density_40k]
+    if {[catch {measure::low_offset_level $sensitivity($name) $density_40k $leeson_offset} level]} {
+        error "$name at 40 kHz: $level"
+    }
+    lappend own_40k $level
+}
+set at_40k [measure::level_sum [concat [list [expr {$white_40k + 20 * log10($ratio)}] [expr {$flicker_40k + 30 * log10($ratio)}]] $own_40k]]
 set corner [expr {$offset * 10 ** (($flicker_40k - $wide) / 10)}]
 
 # the method checks on a long record, read from the same crossings
@@ -237,7 +272,7 @@ measure::show pn_1mhz_dbc [measure::normalised $total $f0 $target] %.2f
 measure::show pn_40khz_dbc [measure::normalised $at_40k $f0 $target] %.2f
 measure::show pn_wide_1mhz_dbc [measure::normalised $wide $f0 $target] %.2f
 measure::show pn_low_offset_1mhz_dbc [measure::normalised $low $f0 $target] %.2f
-foreach name {vreg gate pair tail} {
+foreach name $sources {
     measure::show pn_${name}_1mhz_dbc [measure::normalised $term($name) $f0 $target] %.2f
 }
 measure::show flicker_corner_khz [expr {$corner * 1e-3}] %.1f
@@ -251,16 +286,25 @@ measure::show noise_gain_db $gain_db %.1f
 measure::show noise_on_ns [expr {$noise_on * 1e9}] %.3f
 measure::show jitter_periods [dict get $jitter_figures count] %d
 measure::show numerical_floor_db $floor_db %.1f
-measure::show left_out_pct [expr {100 * [dict get $sizing left_out_share]}] %.2f
+measure::show tank_left_out_pct [expr {100 * [dict get $sizing tank_left_out_share]}] %.2f
 measure::show k_vreg_mhz_v [expr {$sensitivity(vreg) * 1e-6}] %.3f
 measure::show k_gate_mhz_v [expr {$sensitivity(gate) * 1e-6}] %.3f
 measure::show k_pair_mhz_ma [expr {$sensitivity(pair) * 1e-9}] %.4f
 measure::show k_tail_mhz_ma [expr {$sensitivity(tail) * 1e-9}] %.4f
+measure::show k_enable_mhz_ma [expr {$sensitivity(enable) * 1e-9}] %.4f
+foreach bit $bits {
+    measure::show k_bias${bit}_mhz_v [expr {$sensitivity(bias$bit) * 1e-6}] %.4f
+}
 measure::show step_curvature $curvature %.3f
 measure::show gate_density_nv [expr {$density(gate) * 1e9}] %.3f
 measure::show vreg_density_nv [expr {$density(vreg) * 1e9}] %.3f
 measure::show pair_flicker_pa [expr {$density(pair) * 1e12}] %.3f
 measure::show tail_flicker_pa [expr {$density(tail) * 1e12}] %.3f
+measure::show enable_density_pa [expr {$density(enable) * 1e12}] %.3f
+foreach bit $bits {
+    measure::show bias${bit}_density_nv [expr {$density(bias$bit) * 1e9}] %.3f
+    measure::show bias${bit}_step_mv [expr {($plate(bias$bit-up) - $plate(bias$bit-down)) / 2 * 1e3}] %.3f
+}
 if {$long} {
     measure::show welch_1mhz_dbc [measure::normalised $welch_1mhz $f0 $target] %.2f
     measure::show welch_slope_db_dec $slope %.2f

@@ -801,3 +801,24 @@ test complex-garbled {an operand that is not two finite numbers} -body {
 test complex-unbalanced {an operand that is not a list} -body {
     measure::complex_add "\{3 1" {1 2}
 } -returnCodes error -match glob -result {complex_add: '?3 1' is not a finite real and imaginary part}
+
+test read-values-hand {name = value lines, with a note after the value} -body {
+    set path [measure_file values.txt "code = 12\ndensity_1 = 4.8E-22 onoise_n.x1.xm1\n  target=1.82e9\n"]
+    measure::read_values $path {code target}
+} -result {code 12 density_1 4.8E-22 target 1.82e9}
+
+test read-values-missing {a wanted name that no line gives} -body {
+    measure::read_values [measure_file values.txt "code = 12\n"] {code target}
+} -returnCodes error -result {values.txt: target is missing}
+
+test read-values-line {a line without an equals sign} -body {
+    measure::read_values [measure_file values.txt "code = 12\ntarget 1.82e9\n"] {}
+} -returnCodes error -result {values.txt: line 'target 1.82e9' is not name = value}
+
+test read-values-garbled {a value that is not a number} -body {
+    measure::read_values [measure_file values.txt "code = 1Z\n"] {}
+} -returnCodes error -result {values.txt: read_values: code '1Z' is not a finite number}
+
+test read-values-file {a file that is not there} -body {
+    measure::read_values [file join $root build nothing values.txt] {}
+} -returnCodes error -match glob -result {read_values: cannot read '*values.txt': *}

@@ -131,10 +131,22 @@ set noise_sizing {
     density_15 {1.5E-30 onoise_n.x1.xmco4.nsg13_lv_nmos}
     density_16 {7.7E-26 onoise_n.x1.xvar.nmvcap1}
     density_17 {7.7E-26 onoise_n.x1.xvar.nmvcap2}
-    left_out_share 0.03
+    tank_left_out_share 0.03
     pair_flicker 3.6E-21
     gate_density 7.5E-09
     tail_total 4.1E-23
+    enable_density 1.0E-10
+    enable_density_40k 3.0E-10
+    bias0_density 9.1E-08
+    bias0_density_40k 1.2E-07
+    bias1_density 1.0E-09
+    bias1_density_40k 1.5E-09
+    bias2_density 8.0E-08
+    bias2_density_40k 1.1E-07
+    bias3_density 2.0E-09
+    bias3_density_40k 3.0E-09
+    bias4_density 6.0E-08
+    bias4_density_40k 9.0E-08
 }
 
 # shift from the base frequency in MHz, and the means of v(x1.gate) and v(vreg)
@@ -148,6 +160,17 @@ set noise_steps {
     pair-down -0.226 0.079 1.30
     tail-up 0.35 0.079 1.30
     tail-down -0.322 0.079 1.30
+    enable-up 0.02 0.079 1.30
+    enable-down -0.02 0.079 1.30
+}
+
+# each bit's plate bias stepped by 10 mV about 0.6 V: shift in MHz, then the two plates
+set noise_bias_steps {
+    0 0.0025 -0.0025
+    1 0.0001 -0.0001
+    2 0.0086 -0.0086
+    3 0.0002 -0.0002
+    4 0.0377 -0.0377
 }
 
 proc noise_bench_jitter {folder args} {
@@ -158,10 +181,19 @@ proc noise_bench_jitter {folder args} {
 }
 
 # the step runs' crossings fall on samples as the jitter record's, so eight samples a period are enough
-proc noise_bench_step {folder name shift gate vreg} {
+proc noise_bench_step {folder name shift gate vreg {plates {}}} {
     global noise_frequency noise_amplitude
     noise_waveforms::write_run [file join $folder step-$name.txt] -amplitude $noise_amplitude -samples 8 \
-        -frequency [expr {$noise_frequency + $shift * 1e6}] -columns [list v(x1.gate) $gate v(vreg) $vreg]
+        -frequency [expr {$noise_frequency + $shift * 1e6}] -columns [concat [list v(x1.gate) $gate v(vreg) $vreg] $plates]
+}
+
+proc noise_bench_bias_step {folder bit direction shift {plate_p {}} {plate_n {}}} {
+    set level [expr {$direction eq "up" ? 0.61 : 0.59}]
+    if {$plate_p eq {}} {
+        set plate_p $level
+        set plate_n $level
+    }
+    noise_bench_step $folder bias$bit-$direction $shift 0.079 1.30 [list v(x1.pb${bit}p) $plate_p v(x1.pb${bit}n) $plate_n]
 }
 
 # The base run reads 62 clean periods from the first crossing after 12 ns, the 22nd, to the 84th, the
@@ -194,6 +226,10 @@ noise_waveforms::write_tank [file join $noise_a tank.txt] 900 10e-9 0.77e-12
 foreach {noise_step noise_shift noise_gate noise_vreg} $noise_steps {
     noise_bench_step $noise_a $noise_step $noise_shift $noise_gate $noise_vreg
 }
+foreach {noise_bit noise_up noise_down} $noise_bias_steps {
+    noise_bench_bias_step $noise_a $noise_bit up $noise_up
+    noise_bench_bias_step $noise_a $noise_bit down $noise_down
+}
 noise_bench_base $noise_a -20
 
 proc noise_bench_variant {name} {
@@ -222,7 +258,7 @@ test noise-bench-figures {figures of folder a against their hand values} -body {
         noise_on_ns 30.0 0.0006 \
         jitter_periods $noise_periods 0 \
         numerical_floor_db -20.0 0.06 \
-        left_out_pct 3.0 0.006 \
+        tank_left_out_pct 3.0 0.006 \
         k_vreg_mhz_v [expr {(0.363 + 0.297) / (1.31 - 1.29)}] 0.0006 \
         k_gate_mhz_v [expr {(0.026 + 0.024) / (0.08025 - 0.07775)}] 0.0006 \
         k_pair_mhz_ma [expr {(0.25 + 0.226) / (2 * 0.01 * 1.4) / 2}] 0.00006 \
@@ -232,6 +268,13 @@ test noise-bench-figures {figures of folder a against their hand values} -body {
         vreg_density_nv 9.0 0.0006 \
         pair_flicker_pa [expr {sqrt(3.6e-21) * 1e12}] 0.0006 \
         tail_flicker_pa [expr {sqrt(4.1e-23 - 3.2e-23) * 1e12}] 0.0006 \
+        k_enable_mhz_ma [expr {0.04 / (2 * 0.01 * 2 * 1.4)}] 0.00006 \
+        k_bias0_mhz_v 0.25 0.00006 \
+        k_bias4_mhz_v 3.77 0.00006 \
+        enable_density_pa 100.0 0.0006 \
+        bias0_density_nv 91.0 0.0006 \
+        bias4_density_nv 60.0 0.0006 \
+        bias2_step_mv 10.0 0.0006 \
         tank_resistance_ohm 900.0 0.06 \
         q_loaded [expr {900 * sqrt(0.77e-12 / 10e-9)}] 0.006 \
         tank_power_mw [expr {0.8 ** 2 / (2 * 900) * 1e3}] 0.00006]
@@ -247,26 +290,43 @@ test noise-bench-wide-jitter {the wide-band level against the planted period jit
 } -result {}
 
 # Each source gives (K_s v_n)^2 / (2 df^2) at 1 MHz, twice that for the pair's two devices and the
-# tail's two resistors. At 40 kHz white terms rise by 20 log10(25) and flicker terms by 30 log10(25).
+# tail's two resistors. At 40 kHz white terms rise by 20 log10(25) and flicker terms by 30 log10(25),
+# and the enable switch and the plate bias nodes take their 40 kHz densities.
+proc noise_bench_level {sensitivity density offset} {
+    expr {10 * log10(($sensitivity * $density) ** 2 / (2 * $offset ** 2))}
+}
+
 proc noise_bench_low_offset {} {
-    global noise_wide noise_normalising
-    set vreg [expr {10 * log10((33e6 * 9e-9) ** 2 / 2e12)}]
-    set gate [expr {10 * log10((20e6 * 7.5e-9) ** 2 / 2e12)}]
+    global noise_wide noise_normalising noise_sizing
+    set vreg [noise_bench_level 33e6 9e-9 1e6]
+    set gate [noise_bench_level 20e6 7.5e-9 1e6]
     set pair [expr {10 * log10(8.5e9 ** 2 * 3.6e-21 / 2e12 * 2)}]
     set tail [expr {10 * log10(12e9 ** 2 * (4.1e-23 - 3.2e-23) / 2e12 * 2)}]
-    set low [noise_bench_sum $vreg $gate $pair $tail]
+    set enable_k [expr {0.04e6 / (2 * 0.01 * 2 * 1.4e-3)}]
+    set enable [noise_bench_level $enable_k 1.0e-10 1e6]
+    set own_40k [list [noise_bench_level $enable_k 3.0e-10 40e3]]
+    set terms [list $vreg $gate $pair $tail $enable]
+    set expected {}
+    foreach {bit k} {0 0.25e6 1 0.01e6 2 0.86e6 3 0.02e6 4 3.77e6} {
+        set bias($bit) [noise_bench_level $k [dict get $noise_sizing bias${bit}_density] 1e6]
+        lappend terms $bias($bit)
+        lappend own_40k [noise_bench_level $k [dict get $noise_sizing bias${bit}_density_40k] 40e3]
+        lappend expected pn_bias${bit}_1mhz_dbc [expr {$bias($bit) + $noise_normalising}] 0.006
+    }
+    set low [noise_bench_sum {*}$terms]
     set white [noise_bench_sum $noise_wide $vreg $gate]
     set flicker [noise_bench_sum $pair $tail]
-    set at_40k [noise_bench_sum [expr {$white + 20 * log10(25)}] [expr {$flicker + 30 * log10(25)}]]
-    list \
+    set at_40k [noise_bench_sum [expr {$white + 20 * log10(25)}] [expr {$flicker + 30 * log10(25)}] {*}$own_40k]
+    concat $expected [list \
         pn_vreg_1mhz_dbc [expr {$vreg + $noise_normalising}] 0.006 \
         pn_gate_1mhz_dbc [expr {$gate + $noise_normalising}] 0.006 \
         pn_pair_1mhz_dbc [expr {$pair + $noise_normalising}] 0.006 \
         pn_tail_1mhz_dbc [expr {$tail + $noise_normalising}] 0.006 \
+        pn_enable_1mhz_dbc [expr {$enable + $noise_normalising}] 0.006 \
         pn_low_offset_1mhz_dbc [expr {$low + $noise_normalising}] 0.006 \
         pn_1mhz_dbc [expr {[noise_bench_sum $noise_wide $low] + $noise_normalising}] 0.006 \
         pn_40khz_dbc [expr {$at_40k + $noise_normalising}] 0.006 \
-        flicker_corner_khz [expr {1e3 * 10 ** (($flicker - $noise_wide) / 10)}] 0.06
+        flicker_corner_khz [expr {1e3 * 10 ** (($flicker - $noise_wide) / 10)}] 0.06]
 }
 
 test noise-bench-low-offset {the low-offset terms, their sum, the total and the 40 kHz level} -body {
@@ -278,9 +338,9 @@ test noise-bench-short-record {a record of 1100 periods is not read as a spectru
     regexp -line -inline {^welch: .*$} $output
 } -result {{welch: not read, the record holds 1100 periods, fewer than 16384}}
 
-# vreg bends by 0.05 of its shift and tail by 0.15, the greatest now last
-test noise-bench-curvature-last {the greatest step curvature on the tail} -body {
-    set folder [noise_bench_variant curvature_last]
+# vreg bends by 0.05 of its shift and tail by 0.15, the greatest now on a middle source
+test noise-bench-curvature-middle {the greatest step curvature on the tail} -body {
+    set folder [noise_bench_variant curvature_middle]
     noise_bench_step $folder vreg-up 0.3465 0.079 1.31
     noise_bench_step $folder vreg-down -0.3135 0.079 1.29
     noise_bench_step $folder tail-up 0.3864 0.079 1.30
@@ -291,16 +351,68 @@ test noise-bench-curvature-last {the greatest step curvature on the tail} -body 
         k_tail_mhz_ma 12.0 0.00006]
 } -result {}
 
-test noise-bench-left-out-past {sources that leave out 5.1 % of the tank's noise} -body {
-    set folder [noise_bench_variant left_out_past]
-    noise_bench_sizing $folder {left_out_share 0.051}
-    noise_bench_failure noise $folder
-} -result {1 {the injected sources leave out 5.1 % of the tank's noise at the target, over 5 %}}
+# vreg bends by 0.05 of its shift and bit 4's plate bias by 0.2, the greatest now last
+test noise-bench-curvature-last {the greatest step curvature on the last bit's plate bias} -body {
+    set folder [noise_bench_variant curvature_last]
+    noise_bench_step $folder vreg-up 0.3465 0.079 1.31
+    noise_bench_step $folder vreg-down -0.3135 0.079 1.29
+    noise_bench_bias_step $folder 4 up 0.045
+    noise_bench_bias_step $folder 4 down -0.030
+    noise_bench_figures noise $folder [list \
+        step_curvature [expr {0.015 / 0.075}] 0.0006 \
+        k_bias4_mhz_v [expr {0.075 / 0.02}] 0.00006]
+} -result {}
 
-test noise-bench-left-out-inside {sources that leave out 4.9 % of the tank's noise} -body {
+# plates 0.58 and 0.62 against 0.59 and 0.61 read the same mean, so only the mean counts
+test noise-bench-bias-plates-mean {a bit whose two plates differ reads their mean} -body {
+    set folder [noise_bench_variant bias_plates_mean]
+    noise_bench_bias_step $folder 2 up 0.0086 0.60 0.62
+    noise_bench_bias_step $folder 2 down -0.0086 0.57 0.61
+    noise_bench_figures noise $folder {k_bias2_mhz_v 0.86 0.00006 bias2_step_mv 10.0 0.0006}
+} -result {}
+
+test noise-bench-bias-plate-missing {a bias step run without its plates} -body {
+    set folder [noise_bench_variant bias_plate_missing]
+    noise_bench_step $folder bias3-up 0.0002 0.079 1.30
+    noise_bench_failure noise $folder
+} -result {1 {step-bias3-up.txt: key "v(x1.pb3p)" not known in dictionary}}
+
+test noise-bench-bias-flat {a plate bias step that moves no plate} -body {
+    set folder [noise_bench_variant bias_flat]
+    noise_bench_bias_step $folder 1 up 0.0001 0.6 0.6
+    noise_bench_bias_step $folder 1 down -0.0001 0.6 0.6
+    noise_bench_failure noise $folder
+} -match glob -result {1 {bias1: sensitivity: all steps are 0.5999*}}
+
+test noise-bench-enable-zero-shift {enable switch steps that move no frequency} -body {
+    set folder [noise_bench_variant enable_zero_shift]
+    noise_bench_step $folder enable-up 0 0.079 1.30
+    noise_bench_step $folder enable-down 0 0.079 1.30
+    noise_bench_failure noise $folder
+} -match glob -result {1 {enable: the steps up and down give the same frequency, *}}
+
+test noise-bench-bias-density-zero {a plate bias density of zero at 40 kHz} -body {
+    set folder [noise_bench_variant bias_density_zero]
+    noise_bench_sizing $folder {bias0_density_40k 0}
+    noise_bench_failure noise $folder
+} -result {1 {bias0 at 40 kHz: low_offset_level: density 0 is not above zero}}
+
+test noise-bench-sizing-bias-missing {a sizing file without bit 4's density at 40 kHz} -body {
+    set folder [noise_bench_variant sizing_bias_missing]
+    noise_bench_sizing $folder {} bias4_density_40k
+    noise_bench_failure noise $folder
+} -result {1 {sizing.txt: bias4_density_40k is missing}}
+
+test noise-bench-left-out-past {sources that leave out 5.1 % of the tank's differential noise} -body {
+    set folder [noise_bench_variant left_out_past]
+    noise_bench_sizing $folder {tank_left_out_share 0.051}
+    noise_bench_failure noise $folder
+} -result {1 {the injected sources leave out 5.1 % of the tank's differential noise at the target, over 5 %}}
+
+test noise-bench-left-out-inside {sources that leave out 4.9 % of the tank's differential noise} -body {
     set folder [noise_bench_variant left_out_inside]
-    noise_bench_sizing $folder {left_out_share 0.049}
-    noise_bench_figures noise $folder {left_out_pct 4.9 0.006 amplitude_v 0.8 0.00006}
+    noise_bench_sizing $folder {tank_left_out_share 0.049}
+    noise_bench_figures noise $folder {tank_left_out_pct 4.9 0.006 amplitude_v 0.8 0.00006}
 } -result {}
 
 test noise-bench-floor-past {a base run whose jitter is 9.9 dB under the jitter record's} -body {
