@@ -358,3 +358,53 @@ These came from the core's schematic benches (doc/core_design.md). Severity is s
      - moderate
      - Kept. The static step is the architecture's method and reads high, so the sum errs on the safe side.
      - ``make noise-method``, the tone run (doc/phase_noise.md).
+
+Review of the landed core and primitives
+----------------------------------------
+
+A review of what had landed with the core, the phase-noise method and the size repairs ran CI on a fresh clone, read the pending list, the benches and the measurement package, and stepped the left-out sources in the oscillating core at slow_hot. Severity follows the review's scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The pending row ``release1:tool:resistor_bodies`` said that signoff's lvs does not compare rppd bodies. It does, within its 1 % size tolerance: hamor_rmin with its schematic's ``xa`` at l 1.0 um against a drawn 0.5 um fails, and w 0.505 um against a drawn 0.5 um passes (``signoff run ... --only lvs`` on a copy, 2026-12-23).
+     - moderate
+     - The row is dropped. The miss ``array-half-step-accepted``, doc/primitives.md, L6 and the array's comment give the tolerance as the reason that the half step passes. The array's body check stays as a guard of the drawing.
+     - ``signoff lock``; test ``array-body-held``.
+   * - V2
+     - The Makefile's ``signoff`` target failed only on a last line of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, so a sign-off that crashed without a verdict passed ``make test``.
+     - serious
+     - The target passes only on a last line of ``SIGNOFF PASS`` or ``SIGNOFF OPEN``, and of ``SIGNOFF PARTIAL`` only under ``ONLY=``.
+     - Tests ``verdict-silent``, ``verdict-open``, ``verdict-pass``, ``verdict-fail``, ``verdict-not-last``, ``verdict-partial-whole``, ``verdict-partial-only`` and ``verdict-prefix``, each with a stand-in ``signoff`` on PATH.
+   * - V3
+     - The tests and the benches' post-processing call ``tclsh``, which ``.ci/run`` neither checked nor installed.
+     - moderate
+     - ``.ci/run`` installs Debian's ``tcl`` where ``tclsh`` is missing, and the README names it.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - V4
+     - ``left_out_pct`` is the share of the tank's differential noise at 1.82 GHz at the operating point, blind to common-mode sources and low-offset paths, where the bank's plate bias and the enable switch act. Stepped in the oscillating core at slow_hot, they gave about -137 dBc/Hz and -153 dBc/Hz.
+     - moderate
+     - The noise bench counts the enable switch and the plate bias of every bit as low-offset terms, each a static step and a ``.noise`` density, and prints them. The share is renamed ``tank_left_out_pct``. doc/phase_noise.md states the 2 f0 route of the tail node's noise as a limit of the method.
+     - The noise bench at the five corners and at 80 % Q (doc/phase_noise.md, at commit 01e6baa), tests ``noise-bench-figures``, ``noise-bench-low-offset``, ``noise-bench-curvature-last``, ``noise-bench-bias-*``, ``noise-bench-enable-zero-shift`` and ``noise-bench-sizing-bias-missing``.
+   * - V5
+     - Measurement code stood in several places: the differential output in seven, a frequency from crossings, a 2 x 2 solve, complex arithmetic, ``show``, the sizing reader, two test helpers, and in the noise deck the code-to-bit decode five times, 17 ``alterparam`` lines, nine sources that only read parameters back and 1.82 GHz three times.
+     - minor
+     - Each has one place in ``measure`` or ``tests/cases/files.tcl``. The noise deck drives the bit sources from one ``code`` parameter, reads its parameters through ``.csparam``, states the target once and echoes it to the post-processing.
+     - ``make core-benches`` at tt and slow_hot before (commit 08f413f) and after (commit e1a9bc9), all 14 outputs the same to the printed digit; tests of ``measure::differential``, ``crossings -to``, ``crossings_frequency``, ``show``, ``read_values`` and the complex procedures; ``duplicates --change``.
+   * - V6
+     - doc/core_design.md and doc/phase_noise.md told how the design was reached, carried review labels, and ``pair_unit_geometry`` used offsets without saying which drawn feature each follows.
+     - minor
+     - Both documents describe the design as it stands, with each figure's run, and the labels stay in this table and the pending reasons. The comments are labels, and each offset names the kit's 0.2 um via stripe that it follows.
+     - The documents. No test reads prose.
+   * - V7
+     - With the enable switch's and the plate bias's 12 step runs the noise bench took 332 and 344 s at tt and slow_hot (two runs at once, commit 01e6baa), over its 270 s budget. It was 225 and 229 s in the same conditions before.
+     - moderate
+     - Open. One-sided steps from the base run for the new sources would save about 55 s a corner. The bench does not run in CI yet.
+     - doc/benches.md, section "Wall time".

@@ -7,14 +7,14 @@ Each bench is an ngspice deck in `benches/` with its post-processing in Tcl besi
 | tune | 64 runs of 40 ns, 4 ps maximum step | each code at vtune 0.2 and 1.0 V from its operating point and a 0.4 pC differential kick; the frequency over 40 periods after 12 ns | f_low_ghz, f_high_ghz, overlap_min_mhz, kvco_min_mhz_v, kvco_max_mhz_v, amplitude_min_v, i_core_max_ma, i_core_min_ma |
 | loop_gain | 20 runs of 25 ns, 4 ps maximum step, and 2 AC runs | codes 0, 7, 15, 23 and 31, the pair on and off, the coil at 100 % and 80 % of its Q, from a 2 aC kick; at code 31 the pole also from the differential admittance, which must give a loop gain within 10 % of the growth's excess over 1 | loop_gain_high, loop_gain_low and loop_gain_min, each also at 80 % Q, with the rates behind them, and loop_gain_low_ac |
 | capacitance | two operating points and their AC runs | the per-side capacitance of every element at codes 0 and 31 | c0_* and c31_* |
-| noise | 7 search runs of 28 ns, `.op`, `.noise` and AC sizing, one tank AC sweep, one run of 0.63 us with 17 injected sources, 9 step runs of 45 to 72 ns | the code and vtune nearest 1.82 GHz, the wide-band part from the period jitter of about 1090 periods and the low-offset part from each source's sensitivity (doc/phase_noise.md) | pn_1mhz_dbc, pn_40khz_dbc, the two parts and each low-offset term, the sensitivities and densities behind them |
+| noise | 7 search runs of 28 ns, `.op`, `.noise` and AC sizing, one tank AC sweep, one run of 0.63 us with 17 injected sources, 21 step runs of 45 to 72 ns | the code and vtune nearest 1.82 GHz, the wide-band part from the period jitter of about 1090 periods and the low-offset part from the sensitivity of each of ten sources, among them the enable switch and each bit's plate bias (doc/phase_noise.md) | pn_1mhz_dbc, pn_40khz_dbc, the two parts and each low-offset term, the sensitivities and densities behind them |
 | startup | per code (31 and 0), one start of 0.6 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` rises at 10 ns and falls at 0.5 us; t90 against the settled run's amplitude | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max |
 | supply | codes 0 and 31 at vtune 0.6 V, `vreg` at its fixture value and 50 mV either side, 40 ns each | the mean current drawn from the fixture after 12 ns, and the pushing at `vreg` as the least-squares slope of the frequency | i_core_max_ma, i_core_code0_ma, i_core_code31_ma, push_vreg_mhz_v and its two codes |
 | stress | codes 0 and 31 at vtune 0.2 and 1.0 V, 40 ns each | every sg13_lv device that the core's netlist holds, its terminal voltages from 12 ns on | lv_peak_v, lv_peak_switch_v (bank and C_off switches), lv_junction_v (drain and source junctions, apart) |
 
 The noise, startup, supply and stress benches also run at slow_hot with the coil at 80 % of its Q (`--at coil_q_scale=0.8`), and each prints the scale it ran with. A tune or loop-gain run fails, and so does the bench, when a tank node starts more than 0.1 V from ground (a failed operating point, finding K2 of doc/design_review.rst), or when its common-mode swing is 10 % of the differential swing or more. A tune run also fails when its envelope changes by 2 % or more over its last 20 ns, or when its differential amplitude ends under 0.2 V. The settling window is 20 ns and not the architecture's 0.3 us (K7). The 0.2 V floor is a third of the least amplitude the bench reads at any corner (0.454 V at slow_hot), until the characterisation gives a floor for each corner and code.
 
-A startup run also fails when its envelope changes by 2 % or more over the 0.3 us before `en` falls, when its amplitude there is under 0.2 V or more than 2 % from the settled run's, or when the tank has not fallen under 5 % of that amplitude by the end. A noise run fails when the sources left out hold more than 5 % of the tank's noise, or when the period jitter without injection is less than 10 dB under the injected one. A stress run fails when a terminal node of any sg13_lv device is missing from its file.
+A startup run also fails when its envelope changes by 2 % or more over the 0.3 us before `en` falls, when its amplitude there is under 0.2 V or more than 2 % from the settled run's, or when the tank has not fallen under 5 % of that amplitude by the end. A noise run fails when the sources it does not inject hold more than 5 % of the tank's differential noise at 1.82 GHz (`tank_left_out_pct`), or when the period jitter without injection is less than 10 dB under the injected one. A stress run fails when a terminal node of any sg13_lv device is missing from its file.
 
 ## Cross-checks
 
@@ -28,6 +28,7 @@ Each kind of figure that `signoff` does not simulate again is held once against 
 | `t90_warm_us` at tt | pure exponential growth at the loop-gain bench's small-signal rate at code 31 (`growth_low_per_us`, 584 per us), from the seed sqrt(k T / 0.625 pF) = 81 uV to 90 % of 0.883 V | 15.7 ns by hand against 23.5 ns; the rest is the tail switch's turn-on and the slower growth near full swing |
 | `pn_wide_1mhz_dbc` | Leeson's formula with the bench's tank power and loaded Q and a noise factor of 3 dB, the architecture's figure | the noise factor that fits is 2.7 to 3.4 dB at every corner (doc/phase_noise.md) |
 | the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks |
+| `bias0_density_nv` at tt (b0 off) | the thermal noise of the divider's Thevenin resistance and half of one plate resistor, rhigh at 1360 ohm/sq over a width of 0.46 um, at 27 C: 4 k T (296 kohm + 59.1 kohm / 2) gives 73.4 nV/rtHz | 76.1 nV/rtHz in the noise run of commit 01e6baa, 0.3 dB over the hand figure, which counts thermal noise alone |
 
 ## Wall time
 
@@ -43,6 +44,8 @@ Measured in `make -j3 core-benches` on 2026-12-23, as the user time of each run'
 | loop_gain | 36 s | 35 s | 37 s | 36 s | 38 s | | none in the first budget |
 | capacitance | 1.9 s | 1.8 s | 1.7 s | 1.7 s | 1.8 s | | none in the first budget |
 
+The noise bench has since gained the enable switch's and the plate bias's 12 step runs. Two noise runs at once at tt and slow_hot took 225 and 229 s before that change (commit 0f3c23e) and 332 and 344 s after it (commit 01e6baa), on the same machine, so the step runs add about 110 s a corner. The 332 and 344 s are over the bench's 270 s budget. The same deck read 173 s in the table's run and 225 s in the later one, so the machine's load moves these times by a third, and the other rows of the table were not measured again.
+
 The startup bench holds only the start from `en`. The two runs of 2.5 us from off wait for the regulator; at the 0.068 s per ns that the start runs take, they would add about 340 s a corner for the core alone, over the bench's 180 s. The tune bench is still about twice its budget (K9). None of these benches runs in CI yet, because every row of the specification is about `hamor_vco`.
 
 ## CI budget
@@ -52,7 +55,7 @@ Re-summed from the measured times above (the mean over the corners), with the ar
 | part | core-minutes |
 | --- | --- |
 | tune, five corners at 3.9 minutes | 19.5 |
-| noise, five corners at 2.9 minutes | 14.7 |
+| noise, five corners at 4.7 minutes (the 2.9 minutes of the table and about 110 s of step runs) | 23.8 |
 | startup from `en`, five corners at 1.6 minutes | 8.2 |
 | supply, five corners at 0.39 minutes | 1.9 |
 | stress, five corners at 0.35 minutes | 1.8 |
@@ -61,8 +64,8 @@ Re-summed from the measured times above (the mean over the corners), with the ar
 | fault core_pmos_shrunk, startup at five corners | 8.2 |
 | fault msb_mim_open, tune at five corners | 19.5 |
 | fault pass_shorted, supply at five corners | 1.9 |
-| total as built | 92.0 |
+| total as built | 101.1 |
 | startup from off, two runs of 2.5 us, in the rows and in the fault | 56.7 |
-| total with the start from off | 148.6 |
+| total with the start from off | 157.8 |
 
-As built that is about 46 minutes on two cores before the build and the layout checks. With the start from off at the core's present speed it is about 74 minutes, over the 60 minutes of the whole CI run. The startup bench's runs from off and the tune bench need short forms before the block's benches run in CI (K9, K13).
+As built that is about 51 minutes on two cores before the build and the layout checks. With the start from off at the core's present speed it is about 79 minutes, over the 60 minutes of the whole CI run. The startup bench's runs from off and the tune bench need short forms before the block's benches run in CI (K9, K13).

@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis, and its transient analysis carries no de
 
 The bench runs at the code and vtune nearest 1.82 GHz. It finds the code by bisection at vtune 0.6 V on 28 ns runs, and then the vtune by the secant between the code's frequencies at 0.2 and 1.0 V.
 
-**Sizing.** At the operating point a `.noise` run at 1.82 GHz gives each element's contribution to the tank's differential noise, and an AC run gives the transfer from a unit current between the element's terminals to the same output. Their ratio squared is the element's noise current density. A device's generators (channel, induced gate, gate and junction) are lumped into one drain-source current this way. The wide-band elements are the pair devices, the coil's two series halves and its two substrate resistors, the two tail resistors, the five bank switches, the two C_off switches and the two varactor halves. The bench fails when the elements it does not inject hold more than 5 % of the tank's noise at 1.82 GHz (`left_out_pct`, about 1 % at every corner).
+**Sizing.** At the operating point a `.noise` run at 1.82 GHz gives each element's contribution to the tank's differential noise, and an AC run gives the transfer from a unit current between the element's terminals to the same output. Their ratio squared is the element's noise current density. A device's generators (channel, induced gate, gate and junction) are lumped into one drain-source current this way. The wide-band elements are the pair devices, the coil's two series halves and its two substrate resistors, the two tail resistors, the five bank switches, the two C_off switches and the two varactor halves. The bench fails when the elements it does not inject hold more than 5 % of the tank's differential noise at 1.82 GHz at the operating point (`tank_left_out_pct`, about 1 % at every corner). That share sees neither common-mode sources nor any low-offset path, so it does not stand for the sources that the bench counts only at low offset.
 
 **Injection.** Each wide-band element gets a current source of a unit Gaussian `trrandom` sequence (sample interval 20 ps, which repeats for the fixed seed) times sqrt(K S / (2 t_s)), with S its density, t_s the interval and K = 1000 (30 dB). The sources switch on at 30 ns, once the oscillation has settled. A pair device's source also follows its instantaneous conduction current, as sqrt(|i_d(t)| / I_D). The bench takes i_d(t) from a copy of the device on its terminal voltages less a second copy without mobility (`factuo` of 1e-6). Their charges, and so their displacement currents, are the same within 0.2 %, so the difference is the conduction current alone.
 
@@ -20,10 +20,12 @@ The bench runs at the code and vtune nearest 1.82 GHz. It finds the code by bise
 | gate node | the gate divider's two resistors at the gate node, from `.noise` | 1.5 uA into the node, read as the node's mean voltage |
 | pair flicker, each device | the device's flicker generator, as drain current, from `.noise` over its transfer | 1 % of each device's conduction current, added in parallel |
 | tail flicker, each resistor | the resistor's density at 1 MHz less its density at 1.82 GHz, as current | 1 % of each resistor's current, added in parallel |
+| enable switch | the switch and the two devices of its gate inverter at the tail node, over the transfer of a current beside the switch, from `.noise` | 1 % of the two sides' current, added beside the switch |
+| plate bias of each bit | the divider, its pull-down and the two plate resistors (for b3 and b4 also the C_off plates' resistors) at the mean of the bit's two bank plates, from `.noise` | a current into the bias node that moves it about 10 mV, read as the mean of the two plates |
 
-Both pair devices and both tail resistors are stepped together, so one device's sensitivity is half the shift, and the two devices' uncorrelated terms add 3 dB. The step runs' curvature (f_up + f_down - 2 f_base over f_up - f_down) is at most 0.01, so the steps are small enough.
+Both pair devices and both tail resistors are stepped together, so one device's sensitivity is half the shift, and the two devices' uncorrelated terms add 3 dB. Every bit's plate bias is stepped, on or off, because an on bit's plates set its switch's gate-source voltage and so its on-resistance. The step runs' curvature (f_up + f_down - 2 f_base over f_up - f_down) is printed as its greatest over the sources, `step_curvature`, 0.023 to 0.034 in the runs below. That greatest is an on bit's plate bias, whose switch's resistance bends with the step. Computed per source from the same runs' step records outside the bench, every other source's curvature is at most 0.011.
 
-**40 kHz.** The white terms (wide-band, `vreg`, gate node) rise as 1/df^2 from 1 MHz and the flicker terms as 1/df^3. The result is printed as `pn_40khz_dbc`, a Leeson estimate. `flicker_corner_khz` is the corner that the flicker terms give the wide-band part.
+**40 kHz.** The white terms (wide-band, `vreg`, gate node) rise as 1/df^2 from 1 MHz and the flicker terms as 1/df^3. The enable switch and the plate bias nodes take their own density at 40 kHz from the same `.noise`, because their densities are not flat. The plates of b4 read 88.9 nV/rtHz at 40 kHz and 39.4 at 1 MHz at slow_hot, as its bias node also carries the C_off plates. The result is printed as `pn_40khz_dbc`, a Leeson estimate. `flicker_corner_khz` is the corner that the pair's and tail's flicker terms give the wide-band part.
 
 ## Method checks
 
@@ -41,22 +43,35 @@ The run names are the folders of `make -j8 noise-method` on 2026-12-23 under bui
 
 ## The core's phase noise
 
-From `make -j3 core-benches` on 2026-12-23 (bench `noise`, one run a corner, and one at slow_hot with the coil at 80 % of its Q). Levels are in dBc/Hz at 1 MHz, normalised to 1.82 GHz.
+From the noise runs of `make core-benches` at commit 01e6baa on 2026-12-23 (targets `build/core/noise.CORNER.out` and `build/core/noise.q80.out`, one run a corner and one at slow_hot with the coil at 80 % of its Q). The wide-band part and the `vreg`, gate, pair and tail terms are the same to the printed digit as in the run of 2026-12-23 before the enable switch and the plate bias were counted. Levels are in dBc/Hz at 1 MHz, normalised to 1.82 GHz.
 
-| corner | code, vtune | f0, GHz | wide-band | `vreg` | gate node | pair flicker | tail flicker | low-offset sum | total | 40 kHz estimate |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 12, 0.608 V | 1.82314 | -119.57 | -133.68 | -139.49 | -125.61 | -149.84 | -124.81 | -118.43 | -82.98 |
-| slow_hot | 10, 0.684 V | 1.82261 | -115.20 | -134.38 | -138.14 | -124.00 | -150.10 | -123.46 | -114.60 | -80.89 |
-| slow_cold | 9, 0.691 V | 1.82324 | -120.41 | -134.58 | -138.51 | -126.54 | -153.30 | -125.67 | -119.28 | -83.90 |
-| fast_hot | 18, 0.576 V | 1.82235 | -118.13 | -129.43 | -131.09 | -122.77 | -144.06 | -121.40 | -116.45 | -80.27 |
-| fast_cold | 16, 0.642 V | 1.82270 | -124.23 | -129.11 | -138.82 | -125.39 | -146.54 | -123.69 | -120.94 | -83.12 |
-| slow_hot, 80 % Q | 10, 0.437 V | 1.82211 | -112.77 | -133.58 | -139.88 | -122.95 | -148.80 | -122.50 | -112.33 | -79.48 |
+| corner | code, vtune | f0, GHz | wide-band | `vreg` | gate node | pair flicker | tail flicker | enable switch | plate bias, five bits | low-offset sum | total | 40 kHz estimate |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 12, 0.608 V | 1.82314 | -119.57 | -133.68 | -139.49 | -125.61 | -149.84 | -154.94 | -139.71 | -124.67 | -118.40 | -82.95 |
+| slow_hot | 10, 0.684 V | 1.82261 | -115.20 | -134.38 | -138.14 | -124.00 | -150.10 | -153.38 | -138.03 | -123.31 | -114.58 | -80.86 |
+| slow_cold | 9, 0.691 V | 1.82324 | -120.41 | -134.58 | -138.51 | -126.54 | -153.30 | -157.92 | -139.46 | -125.49 | -119.24 | -83.86 |
+| fast_hot | 18, 0.576 V | 1.82235 | -118.13 | -129.43 | -131.09 | -122.77 | -144.06 | -147.75 | -141.59 | -121.35 | -116.44 | -80.26 |
+| fast_cold | 16, 0.642 V | 1.82270 | -124.23 | -129.11 | -138.82 | -125.39 | -146.54 | -151.86 | -142.71 | -123.63 | -120.91 | -83.11 |
+| slow_hot, 80 % Q | 10, 0.437 V | 1.82211 | -112.77 | -133.58 | -139.88 | -122.95 | -148.80 | -152.40 | -137.99 | -122.38 | -112.32 | -79.46 |
 
-The row is -120 dBc/Hz at every corner. The core meets it at fast_cold only, and misses it by 5.4 dB at slow_hot and by 7.7 dB at slow_hot with the coil at 80 % Q. The Design review carries the shortfall as an open finding (section "Findings from the core at schematic level"). The 40 kHz estimate misses the stretch row's -100 dBc/Hz everywhere, set by the pair's flicker.
+The plate bias column is the power sum of the five bits' terms (`pn_bias0_1mhz_dbc` to `pn_bias4_1mhz_dbc`), added from the printed terms. The row is -120 dBc/Hz at every corner. The core meets it at fast_cold only, and misses it by 5.4 dB at slow_hot and by 7.7 dB at slow_hot with the coil at 80 % Q. The Design review carries the shortfall as an open finding (section "Findings from the core at schematic level"). The 40 kHz estimate misses the stretch row's -100 dBc/Hz everywhere, set by the pair's flicker. The enable switch and the plate bias add 0.01 to 0.04 dB to the total.
+
+The plate bias of each bit, from the same runs. The bits that the code sets, whose switches are on, are in italics.
+
+| corner, code | term, dBc/Hz, b0 to b4 | K_s, MHz/V, b0 to b4 | density at the plates, nV/rtHz, b0 to b4 | enable switch K_s, MHz/mA | its density, pA/rtHz |
+| --- | --- | --- | --- | --- | --- |
+| tt, 12 | -157.80, -152.47, *-154.30*, *-152.86*, -140.43 | 0.240, 0.452, *1.164*, *1.373*, 3.799 | 76.1, 74.6, *23.5*, *23.5*, 35.5 | 0.271 | 93.8 |
+| slow_hot, 10 | -156.34, *-154.83*, -146.34, *-147.36*, -139.58 | 0.248, *0.950*, 0.860, *2.247*, 3.768 | 87.2, *27.0*, 79.3, *27.0*, 39.4 | 0.287 | 105.9 |
+| slow_cold, 9 | *-164.73*, -151.97, -147.40, *-151.76*, -140.88 | *0.331*, 0.469, 0.909, *1.474*, 4.009 | *24.8*, 76.0, 66.5, *24.8*, 31.9 | 0.266 | 67.8 |
+| fast_hot, 18 | -158.94, *-163.59*, -148.06, -143.74, *-150.11* | 0.234, *0.444*, 0.839, 1.637, *2.095* | 68.5, *21.1*, 66.7, 56.2, *21.1* | 0.416 | 139.5 |
+| fast_cold, 16 | -159.54, -153.87, -148.38, -145.05, *-155.79* | 0.237, 0.462, 0.907, 1.764, *1.191* | 62.9, 62.1, 59.5, 44.9, *19.3* | 0.407 | 88.9 |
+| slow_hot, 80 % Q, 10 | -156.56, *-153.46*, -146.63, *-145.88*, -139.81 | 0.241, *1.112*, 0.831, *2.664*, 3.670 | 87.2, *27.0*, 79.3, *27.0*, 39.4 | 0.321 | 105.8 |
+
+The plates of an off bit among b0 to b2 carry the divider's noise, 59 to 87 nV/rtHz, and those of an on bit 19 to 27 nV/rtHz, from the pull-down and the plate resistors. An off b3 or b4 reads lower at 1 MHz (32 to 56 nV/rtHz), because its bias node also carries the C_off plates, which filter it. At 40 kHz the off b4 reads 89 nV/rtHz at slow_hot (`bias4_density_40k` of that run's sizing). B4's plate bias gives the largest of these terms wherever b4 is off, with K_s of 3.7 to 4.0 MHz/V.
 
 The figures behind them, from the same runs:
 
-| corner | differential amplitude, V | tank R_p, ohm | loaded Q | tank power, mW | K_s vreg, MHz/V | K_s gate, MHz/V | K_s pair, MHz/mA | K_s tail, MHz/mA | gate density, nV/rtHz | pair flicker, pA/rtHz | numerical floor, dB | left out, % |
+| corner | differential amplitude, V | tank R_p, ohm | loaded Q | tank power, mW | K_s vreg, MHz/V | K_s gate, MHz/V | K_s pair, MHz/mA | K_s tail, MHz/mA | gate density, nV/rtHz | pair flicker, pA/rtHz | numerical floor, dB | tank noise left out, % |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 0.801 | 878 | 5.86 | 0.366 | 32.6 | 20.3 | 8.49 | 12.0 | 7.40 | 61.9 | -43.0 | 0.93 |
 | slow_hot | 0.584 | 752 | 4.97 | 0.227 | 30.1 | 19.5 | 9.58 | 11.3 | 9.01 | 66.0 | -50.1 | 0.85 |
@@ -71,11 +86,13 @@ R_p and the loaded Q come from the passive tank's admittance at the same code an
 
 Leeson's formula with the bench's own tank power and loaded Q, L = 10 log[(2 k T / P_s) (f0 / (2 Q_L df))^2] + F, gives the wide-band part with a noise factor F of 3.05 dB at tt, 2.69 at slow_hot, 3.34 at slow_cold, 3.27 at fast_hot, 3.42 at fast_cold and 2.0 at slow_hot with the coil at 80 % Q (computed from the table above, not printed by the bench). That agrees with the 3 dB that the architecture's probe gave, so the injected noise is of the expected size, and the shortfall lies in P_s and Q_L. The architecture's estimate took about 0.4 mW and a Q of 10, where the core has 0.23 mW and a loaded Q of 4.97 at slow_hot. The coil's own Q at its ports is about 10 at 27 C (Core design, section "Loop gain"), and the bank, the varactor, the pair's junctions and the coil's heating take the tank down to 5 to 7.
 
-To meet the row at slow_hot, the wide-band part has to come down by about 7 dB while the low-offset sum stays at -123.5 dBc/Hz. Doubling the loaded Q gives 6 dB and the tank power the rest, and the tank power at slow_hot is tied to the current spread over the corners (Core design, section "Still open"). The pair's flicker term is the largest low-offset one at every corner, 1.2 to 8.8 dB under the wide-band part, and it sets the 40 kHz estimate. A larger gate area lowers it.
+To meet the row at slow_hot, the wide-band part has to come down by about 7 dB while the low-offset sum stays at -123.3 dBc/Hz. Doubling the loaded Q gives 6 dB and the tank power the rest, and the tank power at slow_hot is tied to the current spread over the corners (Core design, section "Still open"). The pair's flicker term is the largest low-offset one at every corner, 1.2 to 8.8 dB under the wide-band part, and it sets the 40 kHz estimate. A larger gate area lowers it.
 
 ## Limits of the method
 
 - The sizing lumps each device's generators into a drain-source current at 1.82 GHz. The static check bounds the error that this brings for a biased pair device.
 - The pair's channel noise follows |i_d(t)|, which holds for a density proportional to the current. A density that follows gm would weigh the conduction peak differently.
-- The bank's off-state bias dividers and the enable switch are neither injected nor counted as low-offset sources. Their share of the tank's noise at 1.82 GHz is inside `left_out_pct`, and their low-offset paths run through the plates' and the tail node's bias, which the bench does not step.
+- The enable switch and the plate bias are counted at low offset only. The tail node's noise also has a route through 2 f0, where the pair's switching mixes it to the carrier's sidebands. The tail resistors' thermal noise is injected, so their part of that route is in the jitter, but the enable switch's is not. The bench's own sensitivities put that share low: a current at the tail node moves the frequency by 0.27 to 0.42 MHz/mA against 11 to 17 MHz/mA for one at a tail resistor, so about 2.5 % of the switch's noise current reaches the sources. This is an estimate from the printed sensitivities, and no run has read the 2 f0 route.
+- A bit's plate resistors are weighted with the sensitivity of their whole bias node. For b3 and b4 that node also moves the C_off plates, so the plate resistors' share is an upper bound where the bank and C_off plates move the frequency the same way, which the runs do not separate. The plates' density is read at their mean, so noise that moves the two plates apart is not counted.
+- The static steps give the sensitivity at DC, and each term takes its density at 1 MHz. Only `vreg` has a second reading of its sensitivity at 1 MHz, from the tone.
 - `vreg` is a fixture with the regulator's budget of 9 nV/rtHz, and the gate node's density is that of the divider alone.
