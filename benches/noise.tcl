@@ -106,7 +106,8 @@ set q_loaded [expr {acos(-1) * [dict get $resonance frequency] * [dict get $reso
 set tank_power [expr {$amplitude ** 2 / (2 * $tank_resistance)}]
 
 # static steps
-set sources [concat {vreg gate pair tail enable} [lmap bit $bits {string cat bias $bit}]]
+set plate_sources [lmap bit $bits {string cat bias $bit}]
+set sources [concat {vreg gate pair tail enable} $plate_sources]
 set step_names [concat base {*}[lmap source $sources {list $source-up $source-down}]]
 foreach name $step_names {
     set data [noise::read $folder step-$name.txt]
@@ -197,7 +198,7 @@ set ratio [expr {$offset / $leeson_offset}]
 set white_40k [measure::level_sum [list $wide $term(vreg) $term(gate)]]
 set flicker_40k [measure::level_sum [list $term(pair) $term(tail)]]
 set own_40k {}
-foreach name [lrange $sources 4 end] {
+foreach name [concat enable $plate_sources] {
     set density_40k [dict get $sizing ${name}_density_40k]
     if {[catch {measure::low_offset_level $sensitivity($name) $density_40k $leeson_offset} level]} {
         error "$name at 40 kHz: $level"
