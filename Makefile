@@ -63,6 +63,7 @@ CORE_Q80_RUNS := $(foreach bench,noise startup supply stress,build/core/$(bench)
 
 core-benches: $(CORE_RUNS) $(CORE_Q80_RUNS)
 	@for run in $^; do cat $$run; echo "$$run: $$(tail -n 1 $$run.time)"; done
+	@tclsh benches/spread.tcl $(CORNERS:%=build/core/supply.%.out)
 
 build/core/%.out: cells/hamor_core.spice $(wildcard benches/*) $(wildcard models/*) $(wildcard measure/*.tcl)
 	@mkdir -p build/core

@@ -1,8 +1,19 @@
 hamor core capacitance bench
-x1 vreg en b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
+x1 vreg en byp iref b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
 
 * fixture for the regulator, its slope at about +1.2 mV/K
 bvreg vreg 0 v = 1.30 + 1.2m * (temper - 27)
+
+* fixture for the reference current until the regulator exists: a voltage with a chosen
+* temperature slope across an rppd, so that the current follows the res corner, copied
+* onto iref from vreg
+bfix fix 0 v = 0.1418 * (1 - 5e-5 * (temper - 27))
+xrfix fix fixm 0 rppd w=2u l=116u b=0
+vfixm fixm 0 dc 0
+ffix vreg iref vfixm 1
+
+* fixture for the regulator's bypass timing, open in a run from the operating point
+vbyp byp 0 dc 0
 
 ven en 0 dc 1.2
 vb0 b0 0 dc 0
@@ -58,7 +69,11 @@ foreach code 0 31
   let pair_cjd = @n.x1.xm1.nsg13_lv_pmos[cjd]
   let pair_gm = @n.x1.xm1.nsg13_lv_pmos[gm]
   let pair_gds = @n.x1.xm1.nsg13_lv_pmos[gds]
-  let tail_r = @n.x1.xrtp.nr1[r_ac]
+  let tail_gm = @n.x1.xmswp.nsg13_lv_pmos[gm]
+  let tail_gds = @n.x1.xmswp.nsg13_lv_pmos[gds]
+  let tail_rs = @n.x1.xrtp0.nr1[r_ac] / 10
+  let tail_r = tail_rs + (1 + tail_gm * tail_rs) / tail_gds
+  let tail_cdd = @n.x1.xmswp.nsg13_lv_pmos[cgdol] + @n.x1.xmswp.nsg13_lv_pmos[cgd] + @n.x1.xmswp.nsg13_lv_pmos[cjd] + @n.x1.xmswp.nsg13_lv_pmos[csd] + @n.x1.xmswp.nsg13_lv_pmos[cbd]
   let var_cap = @n.x1.xvar.nmvcap1[cap]
   let var_m = @n.x1.xvar.nmvcap1[m]
   let var_w = @n.x1.xvar.nmvcap1[w]
@@ -75,7 +90,7 @@ foreach code 0 31
   set file = capacitors-{$code}.txt
   show c : capacitance > $file
   set file = op-{$code}.txt
-  print outp_dc tail_r load > $file
+  print outp_dc tail_r tail_cdd load > $file
   print pair_cgdol pair_cgd pair_cgsol pair_cgs pair_cgb pair_cdg pair_csd pair_cbd pair_cjd pair_gm pair_gds >> $file
   print var_cap var_m var_w var_l var_cfrw var_cfrl var_ck var_rk var_cic >> $file
   print coil_cox coil_rsub coil_csub >> $file

@@ -7,11 +7,13 @@ namespace eval capacitance {
     variable codes {0 31}
     variable bank {pb0 pb1 pb2 pb3 pb4}
     variable switched_off {co3 co4}
+    # the bias filter's capacitor sits on the switches' gates, away from the tank
+    variable outside {{nbf vreg}}
     variable outp_limit 0.1
     variable agreement_limit 0.05
     variable op_names {
         outp_dc pair_cgdol pair_cgd pair_cgsol pair_cgs pair_cgb pair_cdg pair_csd pair_cbd
-        pair_cjd pair_gm pair_gds tail_r var_cap var_m var_w var_l var_cfrw var_cfrl
+        pair_cjd pair_gm pair_gds tail_r tail_cdd var_cap var_m var_w var_l var_cfrw var_cfrl
         var_ck var_rk var_cic coil_cox coil_rsub coil_csub load
     }
 }
@@ -109,6 +111,7 @@ proc capacitance::read_mim {path} {
 
 # C1 and C_off from the listing, the switched units from the probes, and no other cap_cmim
 proc capacitance::fixed_mim {mims capacitors plates} {
+    variable outside
     set sums [dict create c1p 0.0 c1n 0.0 coff 0.0]
     set groups {{outp sp} c1p {outn sn} c1n {sp sn} coff {sn sp} coff}
     dict for {name nodes} $mims {
@@ -119,6 +122,8 @@ proc capacitance::fixed_mim {mims capacitors plates} {
             }
             set group [dict get $groups $nodes]
             dict set sums $group [expr {[dict get $sums $group] + [dict get $capacitors c.x1.$name.c1]}]
+        } elseif {$nodes in $outside} {
+            continue
         } elseif {$top ni {outp outn sp sn} || [string range $bottom 0 end-1] ni $plates} {
             error "fixed_mim: cap_cmim $name between $top and $bottom is not in the table"
         }
@@ -215,8 +220,11 @@ proc capacitance::table {op omega branches} {
     dict set rows c1_total [expr {$c1 + $pair_cjd + $pair_csd + $pair_cbd}]
     dict set rows coff2 [expr {2 * $coff}]
 
+    # the tail switch's drain, a cascode over its rppd, loads the source with its output
+    # resistance and its drain capacitance
+    dict set rows tail $tail_cdd
     set source_loss [expr {1.0 / $tail_r}]
-    set c2 [expr {2 * $coff + $pair_cgsol + $pair_cgs + $pair_cgb}]
+    set c2 [expr {2 * $coff + $pair_cgsol + $pair_cgs + $pair_cgb + $tail_cdd}]
     foreach name $switched_off {
         lassign [dict get $branches $name] re im
         dict set rows $name [expr {$im / $omega}]
@@ -377,7 +385,7 @@ proc capacitance::state {folder code} {
     set c_direct [expr {$direct1 + $fraction * ($direct2 - $direct1)}]
 
     set figures {}
-    foreach name {pair_dg pair_db pair_ds pair_gs pair_gb pair_cm c1 c1_total coff2} {
+    foreach name {pair_dg pair_db pair_ds pair_gs pair_gb pair_cm c1 c1_total coff2 tail} {
         lappend figures ${name}_ff [dict get $rows $name]
     }
     foreach name $switched_off {

@@ -15,7 +15,9 @@ set floor_margin 10.0
 set left_out_limit 0.05
 set pair_share 0.01
 set tail_share 0.01
-set enable_share 0.01
+set switch_share 0.01
+set reference_share 0.01
+set tone_frequency 1e6
 set bits {0 1 2 3 4}
 set segment 8192
 set shaped_corner 1e6
@@ -62,9 +64,9 @@ proc noise::read {folder name args} {
 }
 
 set wanted {target code vtune noise_gain sample coil_q_scale pair_current tail_resistance vreg_density noise_on
-    shaped_density tone_amplitude temperature stream tank_left_out_share pair_flicker gate_density tail_total
-    enable_density enable_density_40k}
-for {set k 1} {$k <= 17} {incr k} {
+    shaped_density tone_amplitude temperature stream vreg_tone tone_periods tank_left_out_share pair_flicker
+    gate_density tail_total switch_flicker bias_density bias_density_40k replica_density replica_density_40k}
+for {set k 1} {$k <= 19} {incr k} {
     lappend wanted density_$k
 }
 foreach bit $bits {
@@ -107,7 +109,7 @@ set tank_power [expr {$amplitude ** 2 / (2 * $tank_resistance)}]
 
 # static steps
 set plate_sources [lmap bit $bits {string cat bias $bit}]
-set sources [concat {vreg gate pair tail enable} $plate_sources]
+set sources [concat {vreg gate pair tail switch bias replica} $plate_sources]
 set step_names [concat base {*}[lmap source $sources {list $source-up $source-down}]]
 foreach name $step_names {
     set data [noise::read $folder step-$name.txt]
@@ -117,6 +119,7 @@ foreach name $step_names {
         set times [dict get $data time]
         set gate($name) [measure::mean $times [dict get $data v(x1.gate)] -from $step_from]
         set vreg($name) [measure::mean $times [dict get $data v(vreg)] -from $step_from]
+        set nbf($name) [measure::mean $times [dict get $data v(x1.nbf)] -from $step_from]
         if {[regexp {^bias(\d)-} $name - bit]} {
             set plates [lmap p [dict get $data v(x1.pb${bit}p)] n [dict get $data v(x1.pb${bit}n)] {expr {($p + $n) / 2}}]
             set plate($name) [measure::mean $times $plates -from $step_from]
@@ -150,7 +153,7 @@ foreach name $sources {
     set curvature [expr {max($curvature, $bend)}]
 }
 
-set sensitivity(vreg) [measure::sensitivity [list $vreg(vreg-down) $vreg(vreg-up)] [pair_of vreg]]
+set static_vreg [measure::sensitivity [list $vreg(vreg-down) $vreg(vreg-up)] [pair_of vreg]]
 set sensitivity(gate) [measure::sensitivity [list $gate(gate-down) $gate(gate-up)] [pair_of gate]]
 
 # both devices and both resistors were stepped together, so one takes half the shift
@@ -159,14 +162,38 @@ set sensitivity(pair) [expr {[measure::sensitivity [list -$current_step $current
 set current_step [expr {$tail_share * $pair_current}]
 set sensitivity(tail) [expr {[measure::sensitivity [list -$current_step $current_step] [pair_of tail]] / 2}]
 
-# the enable switch carries both sides' current; each bias node is read at its plates
-set current_step [expr {$enable_share * 2 * $pair_current}]
-set sensitivity(enable) [measure::sensitivity [list -$current_step $current_step] [pair_of enable]]
+set current_step [expr {$switch_share * $pair_current}]
+set sensitivity(switch) [expr {[measure::sensitivity [list -$current_step $current_step] [pair_of switch]] / 2}]
+
+# the bias node and the reference are both read at the bias node, and each plate bias
+# at its plates
+foreach name {bias replica} {
+    if {[catch {measure::sensitivity [list $nbf($name-down) $nbf($name-up)] [pair_of $name]} value]} {
+        error "$name: $value"
+    }
+    set sensitivity($name) $value
+}
+set reference_sensitivity [measure::sensitivity [list -$reference_share $reference_share] [pair_of replica]]
 foreach bit $bits {
     if {[catch {measure::sensitivity [list $plate(bias$bit-down) $plate(bias$bit-up)] [pair_of bias$bit]} value]} {
         error "bias$bit: $value"
     }
     set sensitivity(bias$bit) $value
+}
+
+# vreg from the 1 MHz tone, because the replica tracks a static step and the filter
+# capacitor on vreg carries the tone to the tail switches' gates
+set tone_record [noise::read $folder tone.txt -repeated drop]
+set vreg_tone [dict get $sizing vreg_tone]
+if {$vreg_tone <= 0} {
+    error "sizing.txt: vreg_tone is $vreg_tone, not above zero"
+}
+if {[catch {
+    noise::oscillating $tone_record $settle_from [dict get $sizing noise_on] $floor
+    set tone_rises [noise::rises $tone_record [expr {[dict get $sizing noise_on] + $jitter_delay}] {}]
+    set sensitivity(vreg) [expr {[measure::tone_deviation $tone_rises $tone_frequency] / $vreg_tone}]
+} message]} {
+    error "tone.txt: $message"
 }
 
 # low-offset part, each source counted whole at 1 MHz
@@ -178,7 +205,9 @@ set density(vreg) [dict get $sizing vreg_density]
 set density(gate) [dict get $sizing gate_density]
 set density(pair) [expr {sqrt([dict get $sizing pair_flicker])}]
 set density(tail) [expr {sqrt($tail_flicker)}]
-set density(enable) [dict get $sizing enable_density]
+set density(switch) [expr {sqrt([dict get $sizing switch_flicker])}]
+set density(bias) [dict get $sizing bias_density]
+set density(replica) [dict get $sizing replica_density]
 foreach bit $bits {
     set density(bias$bit) [dict get $sizing bias${bit}_density]
 }
@@ -187,18 +216,18 @@ foreach name $sources {
     if {[catch {measure::low_offset_level $sensitivity($name) $density($name) $offset} level]} {
         error "$name: $level"
     }
-    set term($name) [expr {$level + ($name in {pair tail} ? $two : 0)}]
+    set term($name) [expr {$level + ($name in {pair tail switch} ? $two : 0)}]
 }
 set low [measure::level_sum [lmap name $sources {set term($name)}]]
 set total [measure::level_sum [list $wide $low]]
 
 # at 40 kHz white terms rise as 1/df^2 and flicker terms as 1/df^3, and the
-# enable switch and the bias nodes take their own densities there
+# bias node, the reference and the plate bias nodes take their own densities there
 set ratio [expr {$offset / $leeson_offset}]
 set white_40k [measure::level_sum [list $wide $term(vreg) $term(gate)]]
-set flicker_40k [measure::level_sum [list $term(pair) $term(tail)]]
+set flicker_40k [measure::level_sum [list $term(pair) $term(tail) $term(switch)]]
 set own_40k {}
-foreach name [concat enable $plate_sources] {
+foreach name [concat bias replica $plate_sources] {
     set density_40k [dict get $sizing ${name}_density_40k]
     if {[catch {measure::low_offset_level $sensitivity($name) $density_40k $leeson_offset} level]} {
         error "$name at 40 kHz: $level"
@@ -289,10 +318,17 @@ measure::show jitter_periods [dict get $jitter_figures count] %d
 measure::show numerical_floor_db $floor_db %.1f
 measure::show tank_left_out_pct [expr {100 * [dict get $sizing tank_left_out_share]}] %.2f
 measure::show k_vreg_mhz_v [expr {$sensitivity(vreg) * 1e-6}] %.3f
+measure::show k_vreg_step_mhz_v [expr {$static_vreg * 1e-6}] %.3f
+measure::show vreg_tone_over_step [expr {$sensitivity(vreg) / $static_vreg}] %.3f
 measure::show k_gate_mhz_v [expr {$sensitivity(gate) * 1e-6}] %.3f
 measure::show k_pair_mhz_ma [expr {$sensitivity(pair) * 1e-9}] %.4f
 measure::show k_tail_mhz_ma [expr {$sensitivity(tail) * 1e-9}] %.4f
-measure::show k_enable_mhz_ma [expr {$sensitivity(enable) * 1e-9}] %.4f
+measure::show k_switch_mhz_ma [expr {$sensitivity(switch) * 1e-9}] %.4f
+measure::show k_bias_mhz_v [expr {$sensitivity(bias) * 1e-6}] %.3f
+measure::show k_replica_mhz_v [expr {$sensitivity(replica) * 1e-6}] %.3f
+measure::show k_reference_mhz_pct [expr {$reference_sensitivity * 1e-8}] %.4f
+measure::show bias_step_mv [expr {($nbf(bias-up) - $nbf(bias-down)) / 2 * 1e3}] %.3f
+measure::show replica_step_mv [expr {($nbf(replica-up) - $nbf(replica-down)) / 2 * 1e3}] %.3f
 foreach bit $bits {
     measure::show k_bias${bit}_mhz_v [expr {$sensitivity(bias$bit) * 1e-6}] %.4f
 }
@@ -301,7 +337,9 @@ measure::show gate_density_nv [expr {$density(gate) * 1e9}] %.3f
 measure::show vreg_density_nv [expr {$density(vreg) * 1e9}] %.3f
 measure::show pair_flicker_pa [expr {$density(pair) * 1e12}] %.3f
 measure::show tail_flicker_pa [expr {$density(tail) * 1e12}] %.3f
-measure::show enable_density_pa [expr {$density(enable) * 1e12}] %.3f
+measure::show switch_flicker_pa [expr {$density(switch) * 1e12}] %.3f
+measure::show bias_density_nv [expr {$density(bias) * 1e9}] %.3f
+measure::show replica_density_nv [expr {$density(replica) * 1e9}] %.3f
 foreach bit $bits {
     measure::show bias${bit}_density_nv [expr {$density(bias$bit) * 1e9}] %.3f
     measure::show bias${bit}_step_mv [expr {($plate(bias$bit-up) - $plate(bias$bit-down)) / 2 * 1e3}] %.3f
@@ -329,5 +367,5 @@ if {$shaped > 0} {
 }
 if {$tone > 0} {
     measure::show k_vreg_tone_mhz_v [expr {$tone_sensitivity * 1e-6}] %.3f
-    measure::show tone_against_step [expr {$tone_sensitivity / $sensitivity(vreg)}] %.3f
+    measure::show tone_against_step [expr {$tone_sensitivity / $static_vreg}] %.3f
 }

@@ -120,6 +120,6 @@ measure::show shaped_welch_1mhz_dbc [figure $shaped shaped shaped_welch_1mhz_dbc
 measure::show shaped_against_sum_db [figure $shaped shaped shaped_against_sum_db] %.2f
 measure::show shaped_sensitivity_ratio [figure $shaped shaped shaped_sensitivity_ratio] %.3f
 set tone [figures $folder tone]
-measure::show k_vreg_step_mhz_v [figure $tone tone k_vreg_mhz_v] %.3f
+measure::show k_vreg_step_mhz_v [figure $tone tone k_vreg_step_mhz_v] %.3f
 measure::show k_vreg_tone_mhz_v [figure $tone tone k_vreg_tone_mhz_v] %.3f
 measure::show tone_against_step [figure $tone tone tone_against_step] %.3f

@@ -1,8 +1,16 @@
 hamor core startup bench
-x1 vreg en b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
+x1 vreg en byp iref b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
 
 * fixture for the regulator, already up, its slope at about +1.2 mV/K
 bvreg vreg 0 v = 1.30 + 1.2m * (temper - 27)
+
+* fixture for the reference current until the regulator exists: a voltage with a chosen
+* temperature slope across an rppd, so that the current follows the res corner, copied
+* onto iref from vreg
+bfix fix 0 v = 0.1418 * (1 - 5e-5 * (temper - 27))
+xrfix fix fixm 0 rppd w=2u l=116u b=0
+vfixm fixm 0 dc 0
+ffix vreg iref vfixm 1
 
 vcoilq coil_q 0 dc {coil_q_scale}
 
@@ -10,8 +18,10 @@ vcoilq coil_q 0 dc {coil_q_scale}
 .param warm = 0
 .param c_side = 1.25p
 
-* en rises at 10 ns and falls at 0.5 us
-ven en 0 pulse({1.2 * warm} 1.2 10n 100p 100p 489.9n 1)
+* en rises at 10 ns and falls at 2.5 us. The bypass fixture closes with en and opens
+* 1.5 us later, after the bias node has ramped down at the servo's sink current and settled.
+ven en 0 pulse({1.2 * warm} 1.2 10n 100p 100p 2489.9n 1)
+vbyp byp 0 pulse(0 {1.2 * (1 - warm)} 10n 100p 100p 1499.9n 1)
 vb0 b0 0 dc 1.2
 vb1 b1 0 dc 1.2
 vb2 b2 0 dc 1.2
@@ -58,8 +68,8 @@ foreach code 31 0
       tran 5p 100n 0 5p
       wrdata settled-{$code}.txt v(outp) v(outn)
     else
-      tran 5p 600n 0 5p
-      wrdata start-{$code}.txt v(outp) v(outn) v(coil_q)
+      tran 5p 3u 0 5p
+      wrdata start-{$code}.txt v(outp) v(outn) v(coil_q) i(bvreg) v(x1.nbf)
     end
     destroy all
   end

@@ -6,8 +6,11 @@ set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
 
 # timing of the deck
 set rise 10e-9
-set fall 0.5e-6
-set end 0.6e-6
+set fall 2.5e-6
+set end 3.0e-6
+
+# the supply current is read as its mean over each window, so that the tank's ripple drops out
+set current_window 10e-9
 
 # the settled-amplitude run is read after its kick has died out, as in the tune bench
 set settle 12e-9
@@ -52,6 +55,38 @@ proc reference_amplitude {file} {
     return $amplitude
 }
 
+# the greatest windowed mean of the current from vreg while en is high, and its mean over
+# the settling window before en falls
+proc supply_current {data} {
+    global rise fall current_window settling_window
+    if {![dict exists $data i(bvreg)]} {
+        error "no column i(bvreg)"
+    }
+    set times [dict get $data time]
+    set current [lmap value [dict get $data i(bvreg)] {expr {-$value}}]
+    set peak -Inf
+    set sum 0.0
+    set span 0.0
+    set window_start $rise
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
+        if {$t0 < $rise || $t1 > $fall} {
+            continue
+        }
+        set sum [expr {$sum + ($t1 - $t0) * ($i0 + $i1) / 2.0}]
+        set span [expr {$span + $t1 - $t0}]
+        if {$span >= $current_window} {
+            set peak [expr {max($peak, $sum / $span)}]
+            set sum 0.0
+            set span 0.0
+        }
+    }
+    if {$peak == -Inf} {
+        error "no window of [expr {$current_window * 1e9}] ns between en rising and falling"
+    }
+    lassign [measure::samples_between $times [expr {$fall - $settling_window}] $fall $current] window_times window_current
+    return [list $peak [measure::mean $window_times $window_current]]
+}
+
 # t90 from en rising, the remaining swing as a fraction of the reference, and the coil's Q scale
 proc start {file reference} {
     global rise fall end settling_window settling floor agreement common_limit reach stop stop_window
@@ -78,7 +113,8 @@ proc start {file reference} {
     set swing [measure::swing_envelope $times $difference $stop_window -from $fall]
     set remaining [measure::fallen $swing $reference $stop [expr {$end - $stop_window}]]
     set coil_q [expr {[dict exists $data v(coil_q)] ? [lindex [dict get $data v(coil_q)] 0] : {}}]
-    return [list $t90 $remaining $coil_q]
+    lassign [supply_current $data] peak settled
+    return [list $t90 $remaining $coil_q $peak $settled]
 }
 
 foreach code {31 0} {
@@ -92,7 +128,7 @@ foreach code {31 0} {
     if {[catch {start [file join $folder $file] $amplitude($code)} result]} {
         error "code $code, $file: $result"
     }
-    lassign $result t90($code) remaining($code) coil_q($code)
+    lassign $result t90($code) remaining($code) coil_q($code) peak($code) settled($code)
 }
 
 if {$coil_q(31) eq {}} {
@@ -105,4 +141,9 @@ puts [format "t90_warm_max_us = %.5f" [expr {max($t90(31), $t90(0)) * 1e6}]]
 puts [format "amplitude_code31_v = %.3f" $amplitude(31)]
 puts [format "amplitude_code0_v = %.3f" $amplitude(0)]
 puts [format "stop_fraction_max = %.3g" [expr {max($remaining(31), $remaining(0))}]]
+puts [format "i_ramp_peak_ma = %.3f" [expr {max($peak(31), $peak(0)) * 1e3}]]
+puts [format "i_ramp_peak_code31_ma = %.3f" [expr {$peak(31) * 1e3}]]
+puts [format "i_ramp_peak_code0_ma = %.3f" [expr {$peak(0) * 1e3}]]
+puts [format "i_settled_code31_ma = %.3f" [expr {$settled(31) * 1e3}]]
+puts [format "i_settled_code0_ma = %.3f" [expr {$settled(0) * 1e3}]]
 puts [format "coil_q_scale = %.3f" $coil_q(31)]

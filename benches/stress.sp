@@ -1,8 +1,19 @@
 hamor core stress bench
-x1 vreg en b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
+x1 vreg en byp iref b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
 
 * fixture for the regulator, its slope at about +1.2 mV/K
 bvreg vreg 0 v = 1.30 + 1.2m * (temper - 27)
+
+* fixture for the reference current until the regulator exists: a voltage with a chosen
+* temperature slope across an rppd, so that the current follows the res corner, copied
+* onto iref from vreg
+bfix fix 0 v = 0.1418 * (1 - 5e-5 * (temper - 27))
+xrfix fix fixm 0 rppd w=2u l=116u b=0
+vfixm fixm 0 dc 0
+ffix vreg iref vfixm 1
+
+* fixture for the regulator's bypass timing, open in a run from the operating point
+vbyp byp 0 dc 0
 
 ven en 0 dc 1.2
 vb0 b0 0 dc 0
@@ -42,11 +53,13 @@ foreach code 31 0
     alter vvt dc = $tune
     tran 4p 40n 0 4p
     set file = stress-{$code}-{$tune}.txt
-    wrdata $file v(outp) v(outn) v(coil_q) v(vreg) v(en) v(b0) v(b1) v(b2) v(b3) v(b4)
-+ v(x1.gate) v(x1.sp) v(x1.sn) v(x1.tail) v(x1.engate)
+    wrdata $file v(outp) v(outn) v(coil_q) v(vreg) v(en) v(byp) v(iref) v(b0) v(b1) v(b2) v(b3) v(b4)
++ v(x1.gate) v(x1.sp) v(x1.sn) v(x1.tp) v(x1.tn) v(x1.engate) v(x1.enon)
++ v(x1.bypb) v(x1.nb) v(x1.nbf) v(x1.ga) v(x1.tr) v(x1.tref) v(x1.sr) v(x1.ic) v(x1.im1)
 + v(x1.co3p) v(x1.co3n) v(x1.co4p) v(x1.co4n)
 + v(x1.pb0p) v(x1.pb0n) v(x1.pb1p) v(x1.pb1n) v(x1.pb2p) v(x1.pb2n)
 + v(x1.pb3p) v(x1.pb3n) v(x1.pb4p) v(x1.pb4n)
++ v(x1.pb0m) v(x1.pb1m) v(x1.pb2m) v(x1.pb3m) v(x1.pb4m)
 + v(x1.bias0) v(x1.bias1) v(x1.bias2) v(x1.bias3) v(x1.bias4)
     destroy all
   end

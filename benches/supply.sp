@@ -1,8 +1,19 @@
 hamor core supply bench
-x1 vreg en b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
+x1 vreg en byp iref b0 b1 b2 b3 b4 vtune outp outn 0 hamor_core
 
 * fixture for the regulator, its slope at about +1.2 mV/K, stepped by vvstep
 bvreg vreg 0 v = 1.30 + 1.2m * (temper - 27) + v(vstep)
+
+* fixture for the reference current until the regulator exists: a voltage with a chosen
+* temperature slope across an rppd, so that the current follows the res corner, copied
+* onto iref from vreg
+bfix fix 0 v = 0.1418 * (1 - 5e-5 * (temper - 27))
+xrfix fix fixm 0 rppd w=2u l=116u b=0
+vfixm fixm 0 dc 0
+ffix vreg iref vfixm 1
+
+* fixture for the regulator's bypass timing, open in a run from the operating point
+vbyp byp 0 dc 0
 vvstep vstep 0 dc 0
 
 ven en 0 dc 1.2

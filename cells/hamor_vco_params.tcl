@@ -9,14 +9,16 @@ namespace eval hamor::vco {
 
     # the core's sizes, as cells/hamor_core.spice gives them (doc/core_design.md)
     variable core {
-        pair {device sg13_lv_pmos width 680 length 0.13 fingers 136}
-        c1 {units 2 side 24.44}
+        pair {device sg13_lv_pmos width 640 length 0.2 fingers 200}
+        c1 {units 1 side 22.5}
         c_off {side 10.9}
-        c_off_bits {3 {side 12.055 switch 40} 4 {side 17.075 switch 80}}
-        bank {unit_side 3.69 units {1 2 4 3 6} switch_per_unit 3 plate_resistor {width 0.5 length 20} divider_resistor {width 0.5 length 200}}
+        c_off_bits {3 {side 9.94 switch 30} 4 {side 12.07 switch 40}}
+        bank {unit_side 3.6 units {1 2 4 6 13} switches 2 switch_per_unit 6 plate_resistor {width 0.5 length 20} divider_resistor {width 0.5 length 200}}
         varactor {w 9.6 l 0.3 nx 8}
-        tail {width 4 length 7.75 switch 200}
+        tail {resistor {width 2 length 7.6 units 10} switch {width 400 length 0.13 fingers 200}}
+        replica {resistor_units 10 switch_width 2 pair_width 3.2 servo_units 10}
+        bias_filter {resistor {width 0.5 length 1000} capacitor {units 7 side 30}}
         gate_bias {top {width 1 length 211} bottom {width 1 length 13.4}}
-        coil {w 12 s 2.1 d 255 nr_r 5 q 12}
+        coil {w 16 s 2.1 d 261 nr_r 5 q 14.9}
     }
 }

@@ -2,7 +2,7 @@
 * because a .param placed before the include is overridden here without a warning
 .param coil_q_scale = 1
 
-.subckt inductor3 LA LB LC w=12u s=2.1u d=255u nr_r=5 q=12 k=0.76 substrate_resistivity=50 substrate_depth=60u
+.subckt inductor3 LA LB LC w=16u s=2.1u d=261u nr_r=5 q=14.9 k=0.76 substrate_resistivity=50 substrate_depth=60u
 
 * geometry, diameters across flats
 .param two_pi = 6.283185307179586

@@ -14,7 +14,7 @@ proc capacitance_near {value expected tolerance} {
 proc capacitance_op {} {
     dict create outp_dc 0.012 pair_cgdol 0.2e-12 pair_cgd 0.0 pair_cgsol 0.2e-12 pair_cgs 0.1e-12 \
         pair_cgb 0.2e-12 pair_cdg 0.0 pair_csd 0.0 pair_cbd 0.0 pair_cjd 0.1e-12 pair_gm 20e-3 \
-        pair_gds 0.0 tail_r 1000.0 var_cap 5e-15 var_m 8 var_w 1e-6 var_l 1e-6 var_cfrw 0.0 \
+        pair_gds 0.0 tail_r 1000.0 tail_cdd 0.0 var_cap 5e-15 var_m 8 var_w 1e-6 var_l 1e-6 var_cfrw 0.0 \
         var_cfrl 0.0 var_ck 10e-15 var_rk 0.0 var_cic 0.0 coil_cox 50e-15 coil_rsub 1e15 \
         coil_csub 50e-15 load 20e-15 c1 1.9e-12 coff 0.2e-12
 }
@@ -49,6 +49,15 @@ test capacitance-table-hand {C_s, the gm-aware branch and the total against the 
         [capacitance_near [dict get $rows total] 1053.75e-15 1e-3] \
         [capacitance_near [dict get $rows cs_over_ctank] 0.63266 1e-3]
 } -result {1 1 1 1 1 1 1 1 1}
+
+# the tail switch's 0.1 pF at the source: C2 = 1.1 pF, C_s = 2 * 1.1 / 3.1 = 0.70968 pF,
+# and the tail row holds the 0.1 pF
+test capacitance-table-tail {the tail switch's drain capacitance joins C2} -body {
+    set rows [capacitance::table [dict replace [capacitance_op] tail_cdd 0.1e-12] 1e10 [capacitance_branches 1e10]]
+    list [capacitance_near [dict get $rows tail] 0.1e-12 1e-3] \
+        [capacitance_near [dict get $rows c2] 1.1e-12 1e-3] \
+        [capacitance_near [dict get $rows cs] 709.68e-15 1e-3]
+} -result {1 1 1}
 
 # with units of j 1e-4 S and a plate of j 4e-5 S the drive gives 1 and 1 / 1.4 V, the probe
 # 0.1 and (1 + j 1e-5) / (j 1.4e-4) V, and the branch is j 1e-4 * 4e-5 / 1.4e-4 = j 2.857e-5 S

@@ -46,7 +46,8 @@ test core-params-pair {the pair of the schematic is the one in the parameters} -
 test core-params-divider {C1, C_off and the C_off parts of b3 and b4} -body {
     set instances [core_instances]
     set core $hamor::vco::core
-    set result [list [core_count $instances xc1p*] [core_count $instances xc1n*] \
+    set result [list [expr {[core_count $instances xc1p*] == [dict get $core c1 units]}] \
+        [expr {[core_count $instances xc1n*] == [dict get $core c1 units]}] \
         [expr {[core_value $instances xc1p1 w] == [dict get $core c1 side]}] \
         [expr {[core_value $instances xcoff w] == [dict get $core c_off side]}]]
     foreach bit {3 4} {
@@ -54,17 +55,21 @@ test core-params-divider {C1, C_off and the C_off parts of b3 and b4} -body {
             [expr {[core_value $instances xmco$bit w] == [dict get $core c_off_bits $bit switch]}]
     }
     set result
-} -result {2 2 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
+# each bit's two series switches, xmbBITp and xmbBITn
 test core-params-bank {units per bit, their size and their switches} -body {
     set instances [core_instances]
     set bank [dict get $hamor::vco::core bank]
     set result {}
     foreach bit {0 1 2 3 4} units [dict get $bank units] {
+        set width [expr {$units * [dict get $bank switch_per_unit]}]
         lappend result [expr {[core_count $instances xb${bit}p*] == $units
             && [core_count $instances xb${bit}n*] == $units
             && [core_value $instances xb${bit}p1 w] == [dict get $bank unit_side]
-            && [core_value $instances xmb$bit w] == $units * [dict get $bank switch_per_unit]}]
+            && [core_count $instances xmb${bit}?] == [dict get $bank switches]
+            && [core_value $instances xmb${bit}p w] == $width
+            && [core_value $instances xmb${bit}n w] == $width}]
     }
     set result
 } -result {1 1 1 1 1}
@@ -74,12 +79,32 @@ test core-params-tank {varactor, tail, gate bias and coil} -body {
     set core $hamor::vco::core
     list [expr {[core_value $instances xvar w] == [dict get $core varactor w]}] \
         [expr {[core_value $instances xvar nx] == [dict get $core varactor nx]}] \
-        [expr {[core_value $instances xrtp l] == [dict get $core tail length]}] \
-        [expr {[core_value $instances xmen w] == [dict get $core tail switch]}] \
+        [expr {[core_count $instances xrtp*] == [dict get $core tail resistor units]}] \
+        [expr {[core_value $instances xrtp0 l] == [dict get $core tail resistor length]}] \
+        [expr {[core_value $instances xmswp w] == [dict get $core tail switch width]}] \
+        [expr {[core_value $instances xmswn ng] == [dict get $core tail switch fingers]}] \
         [expr {[core_value $instances xrg1 l] == [dict get $core gate_bias top length]}] \
         [expr {[core_value $instances xrg2 l] == [dict get $core gate_bias bottom length]}] \
+        [expr {[core_value $instances xl w] == [dict get $core coil w]}] \
         [expr {[core_value $instances xl d] == [dict get $core coil d]}] \
         [expr {[core_value $instances xl q] == [dict get $core coil q]}]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+# the replica is 1/N of one side: one switch finger, and N/2 times one side's resistance
+# because its resistor also carries the servo's ga branch
+test core-params-replica {replica, servo and bias filter} -body {
+    set instances [core_instances]
+    set core $hamor::vco::core
+    set fingers [dict get $core tail switch fingers]
+    set side_units [dict get $core tail resistor units]
+    list [expr {[core_count $instances {xrr[0-9]*}] == [dict get $core replica resistor_units]}] \
+        [expr {[dict get $core replica resistor_units] * $side_units == $fingers / 2}] \
+        [expr {[core_value $instances xmsr w] == [dict get $core replica switch_width]}] \
+        [expr {[core_value $instances xmsr w] * $fingers == [dict get $core tail switch width]}] \
+        [expr {[core_value $instances xmpr w] * $fingers == [dict get $core pair width]}] \
+        [expr {[core_count $instances {xrc[0-9]*}] == [dict get $core replica servo_units]}] \
+        [expr {[core_value $instances xrf l] == [dict get $core bias_filter resistor length]}] \
+        [expr {[core_count $instances xcf*] == [dict get $core bias_filter capacitor units]}]
 } -result {1 1 1 1 1 1 1 1}
 
 # the kit's cap_cmim generator draws 2 to 30 um

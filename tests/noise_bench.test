@@ -114,12 +114,14 @@ set noise_sizing {
     tone_amplitude 0
     temperature 27
     stream 1
+    vreg_tone 0.005
+    tone_periods 6000
     density_1 {4.8E-22 onoise_n.x1.xm1.nsg13_lv_pmos}
     density_2 {4.8E-22 onoise_n.x1.xm2.nsg13_lv_pmos}
     density_3 {2.7E-21 onoise_r.x1.xl.r1}
     density_4 {2.7E-21 onoise_r.x1.xl.r2}
-    density_5 {3.2E-23 onoise_n.x1.xrtp.nr1}
-    density_6 {3.2E-23 onoise_n.x1.xrtn.nr1}
+    density_5 3.2E-23
+    density_6 3.2E-23
     density_7 {8.9E-24 onoise_r.x1.xl.r_substrate_a}
     density_8 {8.9E-24 onoise_r.x1.xl.r_substrate_b}
     density_9 {5.5E-32 onoise_n.x1.xmb0.nsg13_lv_nmos}
@@ -131,12 +133,17 @@ set noise_sizing {
     density_15 {1.5E-30 onoise_n.x1.xmco4.nsg13_lv_nmos}
     density_16 {7.7E-26 onoise_n.x1.xvar.nmvcap1}
     density_17 {7.7E-26 onoise_n.x1.xvar.nmvcap2}
+    density_18 {5.3E-22 onoise_n.x1.xmswp.nsg13_lv_pmos}
+    density_19 {5.3E-22 onoise_n.x1.xmswn.nsg13_lv_pmos}
     tank_left_out_share 0.03
     pair_flicker 3.6E-21
     gate_density 7.5E-09
     tail_total 4.1E-23
-    enable_density 1.0E-10
-    enable_density_40k 3.0E-10
+    switch_flicker 6.4E-21
+    bias_density 1.3E-09
+    bias_density_40k 6.7E-08
+    replica_density 2.0E-10
+    replica_density_40k 5.0E-09
     bias0_density 9.1E-08
     bias0_density_40k 1.2E-07
     bias1_density 1.0E-09
@@ -149,19 +156,29 @@ set noise_sizing {
     bias4_density_40k 9.0E-08
 }
 
-# shift from the base frequency in MHz, and the means of v(x1.gate) and v(vreg)
+# the deck names each tail side's ten rppd units as one root sum of squares
+foreach {noise_k noise_side} {5 p 6 n} {
+    set noise_units [lmap unit {0 1 2 3 4 5 6 7 8 9} {string cat onoise_n.x1.xrt $noise_side $unit .nr1^2}]
+    dict set noise_sizing density_$noise_k [list [dict get $noise_sizing density_$noise_k] sqrt([join $noise_units +])]
+}
+
+# shift from the base frequency in MHz, and the means of v(x1.gate), v(vreg) and v(x1.nbf)
 set noise_steps {
-    base 0 0.079 1.30
-    vreg-up 0.363 0.079 1.31
-    vreg-down -0.297 0.079 1.29
-    gate-up 0.026 0.08025 1.30
-    gate-down -0.024 0.07775 1.30
-    pair-up 0.25 0.079 1.30
-    pair-down -0.226 0.079 1.30
-    tail-up 0.35 0.079 1.30
-    tail-down -0.322 0.079 1.30
-    enable-up 0.02 0.079 1.30
-    enable-down -0.02 0.079 1.30
+    base 0 0.079 1.30 0.46
+    vreg-up 0.363 0.079 1.31 0.46
+    vreg-down -0.297 0.079 1.29 0.46
+    gate-up 0.026 0.08025 1.30 0.46
+    gate-down -0.024 0.07775 1.30 0.46
+    pair-up 0.25 0.079 1.30 0.46
+    pair-down -0.226 0.079 1.30 0.46
+    tail-up 0.35 0.079 1.30 0.46
+    tail-down -0.322 0.079 1.30 0.46
+    switch-up 0.145 0.079 1.30 0.46
+    switch-down -0.135 0.079 1.30 0.46
+    bias-up 0.366 0.079 1.30 0.463
+    bias-down -0.354 0.079 1.30 0.457
+    replica-up -0.437 0.079 1.30 0.456
+    replica-down 0.443 0.079 1.30 0.464
 }
 
 # each bit's plate bias stepped by 10 mV about 0.6 V: shift in MHz, then the two plates
@@ -181,10 +198,14 @@ proc noise_bench_jitter {folder args} {
 }
 
 # the step runs' crossings fall on samples as the jitter record's, so eight samples a period are enough
-proc noise_bench_step {folder name shift gate vreg {plates {}}} {
+proc noise_bench_step {folder name shift gate vreg nbf {plates {}}} {
     global noise_frequency noise_amplitude
+    set columns [list v(x1.gate) $gate v(vreg) $vreg]
+    if {$nbf ne {}} {
+        lappend columns v(x1.nbf) $nbf
+    }
     noise_waveforms::write_run [file join $folder step-$name.txt] -amplitude $noise_amplitude -samples 8 \
-        -frequency [expr {$noise_frequency + $shift * 1e6}] -columns [concat [list v(x1.gate) $gate v(vreg) $vreg] $plates]
+        -frequency [expr {$noise_frequency + $shift * 1e6}] -columns [concat $columns $plates]
 }
 
 proc noise_bench_bias_step {folder bit direction shift {plate_p {}} {plate_n {}}} {
@@ -193,7 +214,7 @@ proc noise_bench_bias_step {folder bit direction shift {plate_p {}} {plate_n {}}
         set plate_p $level
         set plate_n $level
     }
-    noise_bench_step $folder bias$bit-$direction $shift 0.079 1.30 [list v(x1.pb${bit}p) $plate_p v(x1.pb${bit}n) $plate_n]
+    noise_bench_step $folder bias$bit-$direction $shift 0.079 1.30 0.46 [list v(x1.pb${bit}p) $plate_p v(x1.pb${bit}n) $plate_n]
 }
 
 # The base run reads 62 clean periods from the first crossing after 12 ns, the 22nd, to the 84th, the
@@ -203,8 +224,18 @@ proc noise_bench_base {folder floor} {
     global noise_frequency noise_period noise_amplitude noise_c
     set spread [expr {sqrt(10 ** ($floor / 10.0) * $noise_c * 121 * $noise_period / 60)}]
     noise_waveforms::write_run [file join $folder step-base.txt] -frequency $noise_frequency \
-        -amplitude $noise_amplitude -samples 8 -columns {v(x1.gate) 0.079 v(vreg) 1.30} \
+        -amplitude $noise_amplitude -samples 8 -columns {v(x1.gate) 0.079 v(vreg) 1.30 v(x1.nbf) 0.46} \
         -jitter_from 46e-9 -periods 60 -sigma $spread -pattern alternating
+}
+
+# The tone record runs at 1.25 GHz, slow enough to keep it short and fast enough that its envelope
+# spans the 18 ns settling window before noise_on. Its frequency follows the 5 mV tone on v(vreg) at
+# sensitivity (Hz/V), so that the peak deviation is sensitivity times 5 mV.
+proc noise_bench_tone {folder sensitivity args} {
+    global noise_amplitude
+    noise_waveforms::write_run [file join $folder tone.txt] -frequency 1.25e9 -amplitude $noise_amplitude \
+        -samples 4 -duration [expr {30e-9 + 6000 / 1.82e9}] -tone_from 30e-9 -deviation [expr {$sensitivity * 0.005}] \
+        -columns {v(vreg) {1.30 0.005}} {*}$args
 }
 
 proc noise_bench_sizing {folder changes {removed {}}} {
@@ -216,21 +247,22 @@ proc noise_bench_sizing {folder changes {removed {}}} {
     noise_waveforms::write_values [file join $folder sizing.txt] $sizing
 }
 
-# folder a, whose tank is 900 ohm, 10 nH and 0.77 pF in parallel, and whose base run
-# holds period jitter 20 dB under the jitter record's
+# folder a, whose tank is 900 ohm, 10 nH and 0.77 pF in parallel, whose base run holds period
+# jitter 20 dB under the jitter record's, and whose tone reads 40 MHz/V against the step's 33 MHz/V
 set noise_a [file join $noise_bench_folder noise_a]
 file mkdir $noise_a
 noise_bench_sizing $noise_a {}
 noise_bench_jitter $noise_a
 noise_waveforms::write_tank [file join $noise_a tank.txt] 900 10e-9 0.77e-12
-foreach {noise_step noise_shift noise_gate noise_vreg} $noise_steps {
-    noise_bench_step $noise_a $noise_step $noise_shift $noise_gate $noise_vreg
+foreach {noise_step noise_shift noise_gate noise_vreg noise_nbf} $noise_steps {
+    noise_bench_step $noise_a $noise_step $noise_shift $noise_gate $noise_vreg $noise_nbf
 }
 foreach {noise_bit noise_up noise_down} $noise_bias_steps {
     noise_bench_bias_step $noise_a $noise_bit up $noise_up
     noise_bench_bias_step $noise_a $noise_bit down $noise_down
 }
 noise_bench_base $noise_a -20
+noise_bench_tone $noise_a 40e6
 
 proc noise_bench_variant {name} {
     global noise_a noise_bench_folder
@@ -259,7 +291,8 @@ test noise-bench-figures {figures of folder a against their hand values} -body {
         jitter_periods $noise_periods 0 \
         numerical_floor_db -20.0 0.06 \
         tank_left_out_pct 3.0 0.006 \
-        k_vreg_mhz_v [expr {(0.363 + 0.297) / (1.31 - 1.29)}] 0.0006 \
+        k_vreg_mhz_v 40.0 0.0006 \
+        k_vreg_step_mhz_v [expr {(0.363 + 0.297) / (1.31 - 1.29)}] 0.0006 \
         k_gate_mhz_v [expr {(0.026 + 0.024) / (0.08025 - 0.07775)}] 0.0006 \
         k_pair_mhz_ma [expr {(0.25 + 0.226) / (2 * 0.01 * 1.4) / 2}] 0.00006 \
         k_tail_mhz_ma [expr {(0.35 + 0.322) / (2 * 0.01 * 1.4) / 2}] 0.00006 \
@@ -268,10 +301,10 @@ test noise-bench-figures {figures of folder a against their hand values} -body {
         vreg_density_nv 9.0 0.0006 \
         pair_flicker_pa [expr {sqrt(3.6e-21) * 1e12}] 0.0006 \
         tail_flicker_pa [expr {sqrt(4.1e-23 - 3.2e-23) * 1e12}] 0.0006 \
-        k_enable_mhz_ma [expr {0.04 / (2 * 0.01 * 2 * 1.4)}] 0.00006 \
+        k_switch_mhz_ma [expr {(0.145 + 0.135) / (2 * 0.01 * 1.4) / 2}] 0.00006 \
         k_bias0_mhz_v 0.25 0.00006 \
         k_bias4_mhz_v 3.77 0.00006 \
-        enable_density_pa 100.0 0.0006 \
+        switch_flicker_pa 80.0 0.0006 \
         bias0_density_nv 91.0 0.0006 \
         bias4_density_nv 60.0 0.0006 \
         bias2_step_mv 10.0 0.0006 \
@@ -289,48 +322,117 @@ test noise-bench-wide-jitter {the wide-band level against the planted period jit
         [expr {10 * log10(1 + 3 * sqrt(2.0 / $noise_periods))}]]
 } -result {}
 
-# Each source gives (K_s v_n)^2 / (2 df^2) at 1 MHz, twice that for the pair's two devices and the
-# tail's two resistors. At 40 kHz white terms rise by 20 log10(25) and flicker terms by 30 log10(25),
-# and the enable switch and the plate bias nodes take their 40 kHz densities.
+# Each source gives (K_s v_n)^2 / (2 df^2) at 1 MHz, twice that for the pair's two devices, the
+# tail's two resistors and the two tail switches. At 40 kHz white terms rise by 20 log10(25) and
+# flicker terms by 30 log10(25), and the bias node, the reference and the plate bias nodes take their
+# 40 kHz densities. vreg's sensitivity is the tone's.
 proc noise_bench_level {sensitivity density offset} {
     expr {10 * log10(($sensitivity * $density) ** 2 / (2 * $offset ** 2))}
 }
 
-proc noise_bench_low_offset {} {
+proc noise_bench_low_offset {{vreg_sensitivity 40e6} {changes {}}} {
     global noise_wide noise_normalising noise_sizing
-    set vreg [noise_bench_level 33e6 9e-9 1e6]
+    set sizing [dict merge $noise_sizing $changes]
+    set vreg [noise_bench_level $vreg_sensitivity 9e-9 1e6]
     set gate [noise_bench_level 20e6 7.5e-9 1e6]
     set pair [expr {10 * log10(8.5e9 ** 2 * 3.6e-21 / 2e12 * 2)}]
     set tail [expr {10 * log10(12e9 ** 2 * (4.1e-23 - 3.2e-23) / 2e12 * 2)}]
-    set enable_k [expr {0.04e6 / (2 * 0.01 * 2 * 1.4e-3)}]
-    set enable [noise_bench_level $enable_k 1.0e-10 1e6]
-    set own_40k [list [noise_bench_level $enable_k 3.0e-10 40e3]]
-    set terms [list $vreg $gate $pair $tail $enable]
+    set switch [expr {10 * log10(5e9 ** 2 * [dict get $sizing switch_flicker] / 2e12 * 2)}]
+    set terms [list $vreg $gate $pair $tail $switch]
+    set own_40k {}
     set expected {}
-    foreach {bit k} {0 0.25e6 1 0.01e6 2 0.86e6 3 0.02e6 4 3.77e6} {
-        set bias($bit) [noise_bench_level $k [dict get $noise_sizing bias${bit}_density] 1e6]
-        lappend terms $bias($bit)
-        lappend own_40k [noise_bench_level $k [dict get $noise_sizing bias${bit}_density_40k] 40e3]
-        lappend expected pn_bias${bit}_1mhz_dbc [expr {$bias($bit) + $noise_normalising}] 0.006
+    foreach {name k} {bias 120e6 replica -110e6 bias0 0.25e6 bias1 0.01e6 bias2 0.86e6 bias3 0.02e6 bias4 3.77e6} {
+        set term($name) [noise_bench_level $k [dict get $sizing ${name}_density] 1e6]
+        lappend terms $term($name)
+        lappend own_40k [noise_bench_level $k [dict get $sizing ${name}_density_40k] 40e3]
+        lappend expected pn_${name}_1mhz_dbc [expr {$term($name) + $noise_normalising}] 0.006
     }
     set low [noise_bench_sum {*}$terms]
     set white [noise_bench_sum $noise_wide $vreg $gate]
-    set flicker [noise_bench_sum $pair $tail]
+    set flicker [noise_bench_sum $pair $tail $switch]
     set at_40k [noise_bench_sum [expr {$white + 20 * log10(25)}] [expr {$flicker + 30 * log10(25)}] {*}$own_40k]
     concat $expected [list \
         pn_vreg_1mhz_dbc [expr {$vreg + $noise_normalising}] 0.006 \
         pn_gate_1mhz_dbc [expr {$gate + $noise_normalising}] 0.006 \
         pn_pair_1mhz_dbc [expr {$pair + $noise_normalising}] 0.006 \
         pn_tail_1mhz_dbc [expr {$tail + $noise_normalising}] 0.006 \
-        pn_enable_1mhz_dbc [expr {$enable + $noise_normalising}] 0.006 \
+        pn_switch_1mhz_dbc [expr {$switch + $noise_normalising}] 0.006 \
         pn_low_offset_1mhz_dbc [expr {$low + $noise_normalising}] 0.006 \
         pn_1mhz_dbc [expr {[noise_bench_sum $noise_wide $low] + $noise_normalising}] 0.006 \
         pn_40khz_dbc [expr {$at_40k + $noise_normalising}] 0.006 \
         flicker_corner_khz [expr {1e3 * 10 ** (($flicker - $noise_wide) / 10)}] 0.06]
 }
 
+proc noise_bench_pick {expected names} {
+    concat {*}[lmap {name hand tolerance} $expected {
+        expr {$name in $names ? [list $name $hand $tolerance] : [continue]}
+    }]
+}
+
 test noise-bench-low-offset {the low-offset terms, their sum, the total and the 40 kHz level} -body {
     noise_bench_off [lindex $noise_bench_a 1] [noise_bench_low_offset]
+} -result {}
+
+# One switch gives (5 GHz/A x 80 pA)^2 / (2 x 1 MHz^2) = 8e-14, -130.97 dB, and the two twice that,
+# -127.96 dB. The bias node gives (120 MHz/V x 1.3 nV)^2 / 2e12 = 1.2168e-14, -139.15 dB, and the
+# reference (110 MHz/V x 0.2 nV)^2 / 2e12 = 2.42e-16, -156.16 dB.
+test noise-bench-new-terms {the switch, bias and replica terms of folder a} -body {
+    noise_bench_off [lindex $noise_bench_a 1] [list \
+        k_switch_mhz_ma 5.0 0.00006 \
+        switch_flicker_pa 80.0 0.0006 \
+        pn_switch_1mhz_dbc [expr {10 * log10(2 * 8e-14) + $noise_normalising}] 0.006 \
+        k_bias_mhz_v [expr {(0.366 + 0.354) / (0.463 - 0.457)}] 0.0006 \
+        bias_step_mv 3.0 0.0006 \
+        bias_density_nv 1.3 0.0006 \
+        pn_bias_1mhz_dbc [expr {10 * log10(1.2168e-14) + $noise_normalising}] 0.006 \
+        k_replica_mhz_v [expr {(-0.437 - 0.443) / (0.456 - 0.464)}] 0.0006 \
+        k_reference_mhz_pct [expr {(-0.437 - 0.443) / 2}] 0.00006 \
+        replica_step_mv -4.0 0.0006 \
+        replica_density_nv 0.2 0.0006 \
+        pn_replica_1mhz_dbc [expr {10 * log10(2.42e-16) + $noise_normalising}] 0.006]
+} -result {}
+
+# Switches of 800 pA give 2 x (5 GHz/A x 800 pA)^2 / 2e12 = 1.6e-11, -107.96 dB, which rises as a
+# flicker term by 30 log10(25) to -66.02 dB at 40 kHz, 11 dB over the next term there.
+test noise-bench-switch-flicker-40k {loud switches lead the 40 kHz level and the flicker corner} -body {
+    set folder [noise_bench_variant switch_flicker_40k]
+    noise_bench_sizing $folder {switch_flicker 6.4E-19}
+    set expected [noise_bench_low_offset 40e6 {switch_flicker 6.4E-19}]
+    noise_bench_figures noise $folder [concat [list pn_switch_1mhz_dbc [expr {10 * log10(1.6e-11) + $noise_normalising}] 0.006] \
+        [noise_bench_pick $expected {pn_1mhz_dbc pn_40khz_dbc flicker_corner_khz}]]
+} -result {}
+
+# In folder a the bias node's own 67 nV gives (120 MHz/V x 67 nV)^2 / (2 x 40 kHz^2) = 2.02e-8,
+# -76.95 dB, the greatest term at 40 kHz. A reference of 200 nV there gives
+# (110 MHz/V x 200 nV)^2 / 3.2e9 = 1.5125e-7, -68.20 dB, which leads instead.
+test noise-bench-replica-own-40k {the reference's own 40 kHz density} -body {
+    set folder [noise_bench_variant replica_own_40k]
+    noise_bench_sizing $folder {replica_density_40k 2.0E-07}
+    set expected [noise_bench_low_offset 40e6 {replica_density_40k 2.0E-07}]
+    noise_bench_figures noise $folder [concat [noise_bench_pick $expected pn_40khz_dbc] \
+        [list pn_replica_1mhz_dbc [expr {10 * log10(2.42e-16) + $noise_normalising}] 0.006]]
+} -result {}
+
+# 200 kHz of deviation on the 5 mV tone is 40 MHz/V, over the step's (0.363 + 0.297) MHz / 20 mV
+# = 33 MHz/V, and vreg's term is (40 MHz/V x 9 nV)^2 / 2e12 = 6.48e-14, -131.88 dB.
+test noise-bench-tone-over-step {a tone sensitivity greater than the step's} -body {
+    noise_bench_off [lindex $noise_bench_a 1] [list \
+        k_vreg_mhz_v 40.0 0.0006 \
+        k_vreg_step_mhz_v 33.0 0.0006 \
+        vreg_tone_over_step [expr {40 / 33.0}] 0.0006 \
+        pn_vreg_1mhz_dbc [expr {10 * log10(6.48e-14) + $noise_normalising}] 0.006]
+} -result {}
+
+# 125 kHz is 25 MHz/V, and vreg's term (25 MHz/V x 9 nV)^2 / 2e12 = 2.53125e-14, -135.97 dB.
+test noise-bench-tone-under-step {a tone sensitivity smaller than the step's} -body {
+    set folder [noise_bench_variant tone_under_step]
+    noise_bench_tone $folder 25e6
+    set expected [noise_bench_low_offset 25e6]
+    noise_bench_figures noise $folder [concat [noise_bench_pick $expected {pn_1mhz_dbc pn_40khz_dbc}] [list \
+        k_vreg_mhz_v 25.0 0.0006 \
+        k_vreg_step_mhz_v 33.0 0.0006 \
+        vreg_tone_over_step [expr {25 / 33.0}] 0.0006 \
+        pn_vreg_1mhz_dbc [expr {10 * log10(2.53125e-14) + $noise_normalising}] 0.006]]
 } -result {}
 
 test noise-bench-short-record {a record of 1100 periods is not read as a spectrum} -body {
@@ -341,21 +443,21 @@ test noise-bench-short-record {a record of 1100 periods is not read as a spectru
 # vreg bends by 0.05 of its shift and tail by 0.15, the greatest now on a middle source
 test noise-bench-curvature-middle {the greatest step curvature on the tail} -body {
     set folder [noise_bench_variant curvature_middle]
-    noise_bench_step $folder vreg-up 0.3465 0.079 1.31
-    noise_bench_step $folder vreg-down -0.3135 0.079 1.29
-    noise_bench_step $folder tail-up 0.3864 0.079 1.30
-    noise_bench_step $folder tail-down -0.2856 0.079 1.30
+    noise_bench_step $folder vreg-up 0.3465 0.079 1.31 0.46
+    noise_bench_step $folder vreg-down -0.3135 0.079 1.29 0.46
+    noise_bench_step $folder tail-up 0.3864 0.079 1.30 0.46
+    noise_bench_step $folder tail-down -0.2856 0.079 1.30 0.46
     noise_bench_figures noise $folder [list \
         step_curvature [expr {(0.3864 - 0.2856) / (0.3864 + 0.2856)}] 0.0006 \
-        k_vreg_mhz_v 33.0 0.0006 \
+        k_vreg_step_mhz_v 33.0 0.0006 \
         k_tail_mhz_ma 12.0 0.00006]
 } -result {}
 
 # vreg bends by 0.05 of its shift and bit 4's plate bias by 0.2, the greatest now last
 test noise-bench-curvature-last {the greatest step curvature on the last bit's plate bias} -body {
     set folder [noise_bench_variant curvature_last]
-    noise_bench_step $folder vreg-up 0.3465 0.079 1.31
-    noise_bench_step $folder vreg-down -0.3135 0.079 1.29
+    noise_bench_step $folder vreg-up 0.3465 0.079 1.31 0.46
+    noise_bench_step $folder vreg-down -0.3135 0.079 1.29 0.46
     noise_bench_bias_step $folder 4 up 0.045
     noise_bench_bias_step $folder 4 down -0.030
     noise_bench_figures noise $folder [list \
@@ -373,7 +475,7 @@ test noise-bench-bias-plates-mean {a bit whose two plates differ reads their mea
 
 test noise-bench-bias-plate-missing {a bias step run without its plates} -body {
     set folder [noise_bench_variant bias_plate_missing]
-    noise_bench_step $folder bias3-up 0.0002 0.079 1.30
+    noise_bench_step $folder bias3-up 0.0002 0.079 1.30 0.46
     noise_bench_failure noise $folder
 } -result {1 {step-bias3-up.txt: key "v(x1.pb3p)" not known in dictionary}}
 
@@ -384,12 +486,64 @@ test noise-bench-bias-flat {a plate bias step that moves no plate} -body {
     noise_bench_failure noise $folder
 } -match glob -result {1 {bias1: sensitivity: all steps are 0.5999*}}
 
-test noise-bench-enable-zero-shift {enable switch steps that move no frequency} -body {
-    set folder [noise_bench_variant enable_zero_shift]
-    noise_bench_step $folder enable-up 0 0.079 1.30
-    noise_bench_step $folder enable-down 0 0.079 1.30
+test noise-bench-switch-zero-shift {tail switch steps that move no frequency} -body {
+    set folder [noise_bench_variant switch_zero_shift]
+    noise_bench_step $folder switch-up 0 0.079 1.30 0.46
+    noise_bench_step $folder switch-down 0 0.079 1.30 0.46
     noise_bench_failure noise $folder
-} -match glob -result {1 {enable: the steps up and down give the same frequency, *}}
+} -match glob -result {1 {switch: the steps up and down give the same frequency, *}}
+
+test noise-bench-bias-zero-shift {bias node steps that move no frequency} -body {
+    set folder [noise_bench_variant bias_zero_shift]
+    noise_bench_step $folder bias-up 0 0.079 1.30 0.463
+    noise_bench_step $folder bias-down 0 0.079 1.30 0.457
+    noise_bench_failure noise $folder
+} -match glob -result {1 {bias: the steps up and down give the same frequency, *}}
+
+test noise-bench-replica-zero-shift {reference steps that move no frequency} -body {
+    set folder [noise_bench_variant replica_zero_shift]
+    noise_bench_step $folder replica-up 0 0.079 1.30 0.456
+    noise_bench_step $folder replica-down 0 0.079 1.30 0.464
+    noise_bench_failure noise $folder
+} -match glob -result {1 {replica: the steps up and down give the same frequency, *}}
+
+test noise-bench-nbf-flat {bias node steps that move no bias node} -body {
+    set folder [noise_bench_variant nbf_flat]
+    noise_bench_step $folder bias-up 0.366 0.079 1.30 0.46
+    noise_bench_step $folder bias-down -0.354 0.079 1.30 0.46
+    noise_bench_failure noise $folder
+} -match glob -result {1 {bias: sensitivity: all steps are 0.46*}}
+
+test noise-bench-nbf-missing {a reference step run without the bias node} -body {
+    set folder [noise_bench_variant nbf_missing]
+    noise_bench_step $folder replica-down 0.443 0.079 1.30 {}
+    noise_bench_failure noise $folder
+} -result {1 {step-replica-down.txt: key "v(x1.nbf)" not known in dictionary}}
+
+test noise-bench-tone-missing {a tone run that is not there} -body {
+    set folder [noise_bench_variant tone_missing]
+    file delete [file join $folder tone.txt]
+    noise_bench_failure noise $folder
+} -match glob -result {1 {tone.txt: read_wrdata: cannot read '*tone.txt': *}}
+
+test noise-bench-vreg-tone-zero {a tone of zero on vreg} -body {
+    set folder [noise_bench_variant vreg_tone_zero]
+    noise_bench_sizing $folder {vreg_tone 0}
+    noise_bench_failure noise $folder
+} -result {1 {sizing.txt: vreg_tone is 0, not above zero}}
+
+test noise-bench-tone-floor {a tone run of 0.199 V} -body {
+    set folder [noise_bench_variant tone_floor]
+    noise_bench_tone $folder 40e6 -amplitude 0.199
+    noise_bench_failure noise $folder
+} -result {1 {tone.txt: amplitude_floor: amplitude 0.199 is below the floor of 0.2}}
+
+# the post reads the rises from 35.2 ns
+test noise-bench-tone-short {a tone run of 2.99 periods of the tone} -body {
+    set folder [noise_bench_variant tone_short]
+    noise_bench_tone $folder 40e6 -duration [expr {35.2e-9 + 2.99e-6}]
+    noise_bench_failure noise $folder
+} -match glob -result {1 {tone.txt: tone_deviation: the record of * s holds 2.99 periods of the 1e6 Hz tone, needs at least 3}}
 
 test noise-bench-bias-density-zero {a plate bias density of zero at 40 kHz} -body {
     set folder [noise_bench_variant bias_density_zero]
@@ -455,16 +609,16 @@ test noise-bench-tail-white {a tail density at 1 MHz equal to its white density}
 
 test noise-bench-zero-shift {vreg steps that move no frequency} -body {
     set folder [noise_bench_variant zero_shift]
-    noise_bench_step $folder vreg-up 0 0.079 1.31
-    noise_bench_step $folder vreg-down 0 0.079 1.29
+    noise_bench_step $folder vreg-up 0 0.079 1.31 0.46
+    noise_bench_step $folder vreg-down 0 0.079 1.29 0.46
     noise_bench_failure noise $folder
 } -match glob -result {1 {vreg: the steps up and down give the same frequency, *}}
 
 # up and down equal but off the base
 test noise-bench-zero-shift-off-base {vreg steps that move the frequency alike} -body {
     set folder [noise_bench_variant zero_shift_off_base]
-    noise_bench_step $folder vreg-up 0.3 0.079 1.31
-    noise_bench_step $folder vreg-down 0.3 0.079 1.29
+    noise_bench_step $folder vreg-up 0.3 0.079 1.31 0.46
+    noise_bench_step $folder vreg-down 0.3 0.079 1.29 0.46
     noise_bench_failure noise $folder
 } -match glob -result {1 {vreg: the steps up and down give the same frequency, *}}
 
@@ -479,6 +633,14 @@ test noise-bench-sizing-missing {a sizing file without tail_total} -body {
     noise_bench_sizing $folder {} tail_total
     noise_bench_failure noise $folder
 } -result {1 {sizing.txt: tail_total is missing}}
+
+test noise-bench-sizing-new-missing {sizing files without the switch, bias node or reference density} -body {
+    lmap name {switch_flicker bias_density replica_density} {
+        set folder [noise_bench_variant sizing_${name}_missing]
+        noise_bench_sizing $folder {} $name
+        noise_bench_failure noise $folder
+    }
+} -result {{1 {sizing.txt: switch_flicker is missing}} {1 {sizing.txt: bias_density is missing}} {1 {sizing.txt: replica_density is missing}}}
 
 test noise-bench-sizing-garbled {a sizing value that is not a number} -body {
     set folder [noise_bench_variant sizing_garbled]
@@ -674,8 +836,11 @@ noise_bench_method_post $method_a shaped {noise tt_periods_40000.0_shaped_densit
     shaped_sum_1mhz_dbc -117.31 shaped_welch_1mhz_dbc -117.52 shaped_against_sum_db -0.21
     shaped_sensitivity_ratio 0.962
 }
+# The noise post reads k_vreg_mhz_v from its own 1 MHz tone on vreg and prints the static step's
+# figure as k_vreg_step_mhz_v, which the method takes as the step.
 noise_bench_method_post $method_a tone {noise tt_periods_6000.0_tone_amplitude_20m} {
-    k_vreg_mhz_v 32.584 k_vreg_tone_mhz_v 31.907 tone_against_step 0.979
+    k_vreg_mhz_v 31.212 k_vreg_step_mhz_v 32.584 vreg_tone_over_step 0.958 k_vreg_tone_mhz_v 31.907
+    tone_against_step 0.979
 }
 
 proc noise_bench_method_variant {name} {

@@ -98,10 +98,12 @@ test spiral-halves-coupling {the default k against a sum over the block's drawn 
     list [expr {abs($coupling - [dict get $model k]) < 0.02}] [spiral_within $summed [dict get $model l_diff] 0.10]
 } -result {1 1}
 
-test spiral-block {the block's coil gives 13 nH within 1 % with its Q bound at 14 or more} -body {
+test spiral-block {the block's coil gives 13 nH within 1 % with its Q bound at 19.5 or more and 30 % over its q} -body {
     set model [hamor::spiral_model [spiral_block]]
-    list [spiral_within [dict get $model l_diff] 13e-9 0.01] [expr {[dict get $model q_bound] >= 14}]
-} -result {1 1}
+    set bound [dict get $model q_bound]
+    list [spiral_within [dict get $model l_diff] 13e-9 0.01] [expr {$bound >= 19.5}] \
+        [expr {$bound / [dict get $model q] >= 1.3}]
+} -result {1 1 1}
 
 # conductor loss
 
@@ -120,6 +122,12 @@ test spiral-bound-under {a stated q just under the bound is accepted} -body {
 test spiral-bound-over {a stated q just over the bound is refused} -body {
     spiral q [expr {[spiral_figure q_bound] * 1.001}]
 } -returnCodes error -match glob -result {q: * is above 11.13, the conductor-loss bound of this geometry at 1.82 GHz}
+
+test spiral-block-bound-over {a 16 um coil at d = 261 with a stated q just over its bound is refused} -body {
+    set coil {w 16 s 2.1 d 261 nr_r 5 q 14.9}
+    set bound [dict get [hamor::spiral_model $coil] q_bound]
+    hamor::spiral_model [dict set coil q [expr {$bound * 1.001}]]
+} -returnCodes error -match glob -result {q: * is above 19.94, the conductor-loss bound of this geometry at 1.82 GHz}
 
 test spiral-resistance {series resistance per half from the stated q} -body {
     set model [spiral]

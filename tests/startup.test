@@ -54,23 +54,38 @@ proc startup_t90 {seed sigma plateau} {
     expr {log(0.9 / sqrt(1 - 0.81) * $plateau / $seed) / $sigma * 1e6}
 }
 
-# in folder a, code 31 at 1 GHz grows from 0.1 mV at 2e8 per second to 0.8 V and keeps 2 % after
-# en falls, and code 0 at 1.25 GHz grows from 0.1 mV at 3e8 per second to 0.7 V and keeps 3 %
+# the planted tanks run at 200 and 250 MHz and grow at 1.5e7 to 4e7 per second, far slower than
+# the core, so that a start of 3 us holds about 3000 samples and this file runs in seconds
+#
+# in folder a, code 31 grows from 0.1 mV at 2e7 per second to 0.8 V and keeps 2 % after en
+# falls, and code 0 grows from 0.1 mV at 3e7 per second to 0.7 V and keeps 3 %. Code 31 draws
+# 4 mA with 6 mA from 0.10 to 0.15 us, and code 0 draws 3 mA with 5 mA from 0.20 to 0.25 us,
+# which the files hold as i(bvreg) of -4 mA, -6 mA and so on. Each plateau holds at least three
+# whole windows of 10 ns, so the peaks are 6 and 5 mA, and the settling window from 2.2 to 2.5 us
+# holds only the base, 4 and 3 mA.
 set startup_a [startup_waveforms::write_folder [file join $startup_folder a] {
-    start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -stop 0.02}
-    settled-31 {-frequency 1e9 -amplitude 0.8}
-    start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.7 -stop 0.03}
-    settled-0 {-frequency 1.25e9 -amplitude 0.7}
+    start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {100e-9 150e-9 6e-3}}
+    settled-31 {-frequency 2e8 -amplitude 0.8}
+    start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {200e-9 250e-9 5e-3}}
+    settled-0 {-frequency 2.5e8 -amplitude 0.7}
 }]
 
 set startup_figures_a [list \
-    t90_warm_us [startup_t90 1e-4 2e8 0.8] 0.0003 \
-    t90_warm_code0_us [startup_t90 1e-4 3e8 0.7] 0.0002 \
-    t90_warm_max_us [startup_t90 1e-4 2e8 0.8] 0.0003 \
+    t90_warm_us [startup_t90 1e-4 2e7 0.8] 0.003 \
+    t90_warm_code0_us [startup_t90 1e-4 3e7 0.7] 0.002 \
+    t90_warm_max_us [startup_t90 1e-4 2e7 0.8] 0.003 \
     amplitude_code31_v 0.800 0.0005 \
     amplitude_code0_v 0.700 0.0005 \
     stop_fraction_max 0.03 0.0003 \
     coil_q_scale 1.000 0.0005]
+
+set startup_currents_a {
+    i_ramp_peak_ma 6.000 0.0005
+    i_ramp_peak_code31_ma 6.000 0.0005
+    i_ramp_peak_code0_ma 5.000 0.0005
+    i_settled_code31_ma 4.000 0.0005
+    i_settled_code0_ma 3.000 0.0005
+}
 
 proc startup_variant {name changes {removed {}}} {
     global startup_a startup_folder
@@ -180,120 +195,153 @@ test startup-agrees-garbled {a value that is not a number, and a reference of ze
 # the bench
 
 test startup-figures {figures of the planted runs against their hand values} -body {
-    startup_figures $startup_a $startup_figures_a
+    startup_figures $startup_a [concat $startup_figures_a $startup_currents_a]
 } -result {}
 
-# code 31 grows at 4e8 per second and keeps 3 %, code 0 grows at 1.5e8 per second and keeps 2 %
+# code 31 grows at 4e7 per second and keeps 3 %, code 0 grows at 1.5e7 per second and keeps 2 %
 test startup-figures-reordered {the greater t90 and stop at the other code} -body {
     set folder [startup_variant b {
-        start-31 {-frequency 1e9 -sigma 4e8 -plateau 0.8 -stop 0.03 -coil_q 0.8}
-        start-0 {-frequency 1.25e9 -sigma 1.5e8 -plateau 0.7 -stop 0.02}
+        start-31 {-frequency 2e8 -sigma 4e7 -plateau 0.8 -stop 0.03 -coil_q 0.8}
+        start-0 {-frequency 2.5e8 -sigma 1.5e7 -plateau 0.7 -stop 0.02}
     }]
     startup_figures $folder [list \
-        t90_warm_us [startup_t90 1e-4 4e8 0.8] 0.0002 \
-        t90_warm_code0_us [startup_t90 1e-4 1.5e8 0.7] 0.0004 \
-        t90_warm_max_us [startup_t90 1e-4 1.5e8 0.7] 0.0004 \
+        t90_warm_us [startup_t90 1e-4 4e7 0.8] 0.002 \
+        t90_warm_code0_us [startup_t90 1e-4 1.5e7 0.7] 0.004 \
+        t90_warm_max_us [startup_t90 1e-4 1.5e7 0.7] 0.004 \
         stop_fraction_max 0.03 0.0003 \
         coil_q_scale 0.800 0.0005]
 } -result {}
 
+# code 31 peaks at 5 mA and code 0 at 7 mA
+test startup-current-reordered {the greater current peak at code 0} -body {
+    startup_figures [startup_variant current_reordered {
+        start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {100e-9 150e-9 5e-3}}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {200e-9 250e-9 7e-3}}
+    }] {i_ramp_peak_ma 7.000 0.0005 i_ramp_peak_code31_ma 5.000 0.0005 i_ramp_peak_code0_ma 7.000 0.0005}
+} -result {}
+
+# the ripple of 1 mA is 0, 1, 0 and -1 mA at the samples and drops out over whole periods. A
+# window closes at the first sample at or past 10 ns, so it may hold a spare step of 1.25 ns,
+# worth at most 1 mA * 1.25 ns / 2 / 10 ns, about 0.06 mA.
+test startup-current-ripple {a ripple at the tank frequency on the current} -body {
+    startup_figures [startup_variant current_ripple {
+        start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {100e-9 150e-9 6e-3} -ripple 1e-3}
+    }] {i_ramp_peak_code31_ma 6.000 0.07 i_settled_code31_ma 4.000 0.07}
+} -result {}
+
+# plateaus of 8 mA from en rising to 60 ns at code 31, and of 7 mA from 2.45 us to en falling at code 0
+test startup-current-inside {current plateaus at the two ends of en's window} -body {
+    startup_figures [startup_variant current_inside {
+        start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {10e-9 60e-9 8e-3}}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {2.45e-6 2.5e-6 7e-3}}
+    }] {i_ramp_peak_code31_ma 8.000 0.0005 i_ramp_peak_code0_ma 7.000 0.0005}
+} -result {}
+
+# plateaus of 8 mA from the start to en rising at code 31, and of 7 mA from en falling to 2.55 us at code 0
+test startup-current-outside {current plateaus just outside en's window} -body {
+    startup_figures [startup_variant current_outside {
+        start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {0 10e-9 8e-3}}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {2.5e-6 2.55e-6 7e-3}}
+    }] {i_ramp_peak_code31_ma 4.000 0.0005 i_ramp_peak_code0_ma 3.000 0.0005 i_settled_code0_ma 3.000 0.0005}
+} -result {}
+
 test startup-dead {a start that never grows from 10 uV} -body {
-    startup_failure [startup_variant dead {start-31 {-frequency 1e9 -seed 1e-5 -sigma 0}}]
+    startup_failure [startup_variant dead {start-31 {-frequency 2e8 -seed 1e-5 -sigma 0}}]
 } -match glob -result {1 0 {code 31, start-31.txt: amplitude_floor: amplitude 1*e-*5 is below the floor of 0.2}}
 
 test startup-dead-both {a start and a settled-amplitude run that never grow} -body {
     startup_failure [startup_variant dead_both {
-        start-0 {-frequency 1.25e9 -seed 1e-5 -sigma 0}
-        settled-0 {-frequency 1.25e9 -amplitude 1e-5}
+        start-0 {-frequency 2.5e8 -seed 1e-5 -sigma 0}
+        settled-0 {-frequency 2.5e8 -amplitude 1e-5}
     }]
 } -match glob -result {1 0 {code 0, settled-0.txt: amplitude_floor: amplitude 1*e-*5 is below the floor of 0.2}}
 
 test startup-decaying {a seed that rings down} -body {
-    startup_failure [startup_variant decaying {start-31 {-frequency 1e9 -sigma -2e7}}]
+    startup_failure [startup_variant decaying {start-31 {-frequency 2e8 -sigma -2e6}}]
 } -match glob -result {1 0 {code 31, start-31.txt: settled: envelope changed * % over the last 3e-07 s, limit 2 %}}
 
 # the common mode is 0.6 of the differential amplitude
 test startup-even-mode {a start with the tank nodes swinging in phase} -body {
-    startup_failure [startup_variant even_mode {start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.7 -even 0.6}}]
+    startup_failure [startup_variant even_mode {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -even 0.6}}]
 } -result {1 0 {code 0, start-0.txt: common_mode: common-mode swing is 60 % of the differential swing, limit 10 %}}
 
 test startup-common-inside {a common mode of 9.5 % of the differential swing} -body {
-    startup_figures [startup_variant common_inside {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -stop 0.02 -even 0.095}}] \
+    startup_figures [startup_variant common_inside {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -even 0.095}}] \
         $startup_figures_a
 } -result {}
 
 test startup-common-past {a common mode of 10.5 % of the differential swing} -body {
-    startup_failure [startup_variant common_past {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -even 0.105}}]
+    startup_failure [startup_variant common_past {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -even 0.105}}]
 } -result {1 0 {code 31, start-31.txt: common_mode: common-mode swing is 10.5 % of the differential swing, limit 10 %}}
 
 test startup-common-after {a common-mode step of 0.5 V 20 ns after en falls} -body {
-    startup_figures [startup_variant common_after {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -stop 0.02 -bump 0.5}}] \
+    startup_figures [startup_variant common_after {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -bump 0.5}}] \
         $startup_figures_a
 } -result {}
 
 # a plateau still rising by 10 %, and by 2.1 % and 1.9 %, over the 0.3 us before en falls
 test startup-creeping {an envelope still creeping at en falling} -body {
-    startup_failure [startup_variant creeping {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -creep 0.10}}]
+    startup_failure [startup_variant creeping {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -creep 0.10}}]
 } -match glob -result {1 0 {code 31, start-31.txt: settled: envelope changed 10 % over the last 3e-07 s, limit 2 %}}
 
 test startup-settling-past {an envelope that changes 2.1 % over the window} -body {
-    startup_failure [startup_variant settling_past {start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.7 -creep 0.021}}]
+    startup_failure [startup_variant settling_past {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -creep 0.021}}]
 } -match glob -result {1 0 {code 0, start-0.txt: settled: envelope changed 2.1 % over the last 3e-07 s, limit 2 %}}
 
 test startup-settling-inside {an envelope that changes 1.9 % over the window} -body {
-    startup_figures [startup_variant settling_inside {start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.7 -stop 0.03 -creep 0.019}}] \
+    startup_figures [startup_variant settling_inside {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -creep 0.019}}] \
         {amplitude_code0_v 0.700 0.0005 stop_fraction_max 0.03 0.0003}
 } -result {}
 
 test startup-agreement-past {a start 2.1 % over the settled-amplitude run} -body {
-    startup_failure [startup_variant agreement_past {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8168}}]
+    startup_failure [startup_variant agreement_past {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8168}}]
 } -result {1 0 {code 31, start-31.txt: amplitude at en falling against the settled-amplitude run: agrees: 0.8168 is 2.1 % from 0.8, limit 2 %}}
 
 test startup-agreement-inside {a start 1.9 % under the settled-amplitude run} -body {
-    startup_figures [startup_variant agreement_inside {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.7848 -stop 0.02}}] \
+    startup_figures [startup_variant agreement_inside {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.7848 -stop 0.02}}] \
         {amplitude_code31_v 0.800 0.0005}
 } -result {}
 
 test startup-not-stopping {an oscillation that goes on after en falls} -body {
-    startup_failure [startup_variant not_stopping {start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.7 -stop 1.0}}]
-} -result {1 0 {code 0, start-0.txt: fallen: the envelope is still 100 % of 0.7 after 5.95e-7 s, limit 5 %}}
+    startup_failure [startup_variant not_stopping {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 1.0}}]
+} -result {1 0 {code 0, start-0.txt: fallen: the envelope is still 100 % of 0.7 after 2.995e-6 s, limit 5 %}}
 
 test startup-stop-past {5.1 % of the settled amplitude left at the end} -body {
-    startup_failure [startup_variant stop_past {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -stop 0.051}}]
-} -match glob -result {1 0 {code 31, start-31.txt: fallen: the envelope is still 5.1 % of 0.8 after 5.95e-7 s, limit 5 %}}
+    startup_failure [startup_variant stop_past {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.051}}]
+} -match glob -result {1 0 {code 31, start-31.txt: fallen: the envelope is still 5.1 % of 0.8 after 2.995e-6 s, limit 5 %}}
 
 test startup-stop-inside {4.9 % of the settled amplitude left at the end} -body {
-    startup_figures [startup_variant stop_inside {start-31 {-frequency 1e9 -sigma 2e8 -plateau 0.8 -stop 0.049}}] \
+    startup_figures [startup_variant stop_inside {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.049}}] \
         {stop_fraction_max 0.049 0.0003}
 } -result {}
 
 test startup-floor-under {a start of 0.199 V against a settled run of 0.201 V} -body {
     startup_failure [startup_variant floor_under {
-        start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.199}
-        settled-0 {-frequency 1.25e9 -amplitude 0.201}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.199}
+        settled-0 {-frequency 2.5e8 -amplitude 0.201}
     }]
 } -result {1 0 {code 0, start-0.txt: amplitude_floor: amplitude 0.199 is below the floor of 0.2}}
 
 test startup-floor-settled-under {a settled-amplitude run of 0.199 V} -body {
     startup_failure [startup_variant floor_settled_under {
-        start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.199}
-        settled-0 {-frequency 1.25e9 -amplitude 0.199}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.199}
+        settled-0 {-frequency 2.5e8 -amplitude 0.199}
     }]
 } -result {1 0 {code 0, settled-0.txt: amplitude_floor: amplitude 0.199 is below the floor of 0.2}}
 
 test startup-floor-over {a start and a settled run of 0.201 V} -body {
     startup_figures [startup_variant floor_over {
-        start-0 {-frequency 1.25e9 -sigma 3e8 -plateau 0.201 -stop 0.03}
-        settled-0 {-frequency 1.25e9 -amplitude 0.201}
-    }] [list amplitude_code0_v 0.201 0.0005 t90_warm_code0_us [startup_t90 1e-4 3e8 0.201] 0.0002]
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.201 -stop 0.03}
+        settled-0 {-frequency 2.5e8 -amplitude 0.201}
+    }] [list amplitude_code0_v 0.201 0.0005 t90_warm_code0_us [startup_t90 1e-4 3e7 0.201] 0.002]
 } -result {}
 
 test startup-full-at-once {a start at full swing the moment en rises} -body {
-    startup_failure [startup_variant full_at_once {start-31 {-frequency 1e9 -seed 1e3 -sigma 0 -plateau 0.8}}]
+    startup_failure [startup_variant full_at_once {start-31 {-frequency 2e8 -seed 1e3 -sigma 0 -plateau 0.8}}]
 } -match glob -result {1 0 {code 31, start-31.txt: first_reach: the envelope starts at 0.*, already at or over 0.72*, so the time it got there is not known}}
 
 test startup-off-ground {a start 0.2 V off ground} -body {
-    startup_failure [startup_variant off_ground {start-31 {-frequency 1e9 -offset 0.2}}]
+    startup_failure [startup_variant off_ground {start-31 {-frequency 2e8 -offset 0.2}}]
 } -result {1 0 {code 31, start-31.txt: at_rest: the run starts at 0.2 V, beyond 0.1 V of the operating point}}
 
 test startup-missing {a settled-amplitude run that is not there} -body {
@@ -314,19 +362,19 @@ test startup-garbled {a start run cut off inside a line} -body {
     puts -nonewline $channel [join [lreplace $lines end end [string range [lindex $lines end] 0 19]] \n]
     close $channel
     startup_failure $folder
-} -match glob -result {1 0 {code 0, start-0.txt: read_wrdata: '*start-0.txt' line 3001 has 2 fields, the header has 4}}
+} -match glob -result {1 0 {code 0, start-0.txt: read_wrdata: '*start-0.txt' line 3001 has 2 fields, the header has 6}}
 
 test startup-short {a start run that ends before en falls} -body {
     set folder [startup_variant short {}]
     set path [file join $folder start-31.txt]
     set channel [open $path]
-    set lines [lrange [split [read $channel] \n] 0 3000]
+    set lines [lrange [split [read $channel] \n] 0 1000]
     close $channel
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     startup_failure $folder
-} -match glob -result {1 0 {code 31, start-31.txt: the run ends at 3.7* s, short of 0.6e-6 s}}
+} -match glob -result {1 0 {code 31, start-31.txt: the run ends at 1.2475e-6 s, short of 3.0e-6 s}}
 
 test startup-no-coil-column {a start run without v(coil_q)} -body {
     set folder [startup_variant no_coil_column {}]
@@ -335,10 +383,35 @@ test startup-no-coil-column {a start run without v(coil_q)} -body {
     set text [read $channel]
     close $channel
     set channel [open $path w]
-    puts -nonewline $channel [regsub -all -line {^(\S+ \S+ \S+) \S+$} [string map {" v(coil_q)" ""} $text] {\1}]
+    puts -nonewline $channel [regsub -all -line {^(\S+ \S+ \S+) \S+( \S+ \S+)$} [string map {" v(coil_q)" ""} $text] {\1\2}]
     close $channel
     startup_failure $folder
 } -result {1 0 {code 31, start-31.txt: no column v(coil_q)}}
+
+test startup-no-current-column {a start run without i(bvreg)} -body {
+    set folder [startup_variant no_current_column {}]
+    set path [file join $folder start-0.txt]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -all -line {^(\S+ \S+ \S+ \S+) \S+( \S+)$} [string map {" i(bvreg)" ""} $text] {\1\2}]
+    close $channel
+    startup_failure $folder
+} -result {1 0 {code 0, start-0.txt: no column i(bvreg)}}
+
+test startup-current-garbled {a start run with a current that is not a number} -body {
+    set folder [startup_variant current_garbled {}]
+    set path [file join $folder start-31.txt]
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set fields [lreplace [lindex $lines 1002] 4 4 nan]
+    set channel [open $path w]
+    puts -nonewline $channel [join [lreplace $lines 1002 1002 [join $fields]] \n]
+    close $channel
+    startup_failure $folder
+} -match glob -result {1 0 {code 31, start-31.txt: read_wrdata: '*start-31.txt' line 1003 field 'nan' is not a finite number}}
 
 test startup-signoff-dir {the folder given by SIGNOFF_DIR} -body {
     set env(SIGNOFF_DIR) [file join $startup_folder stop_past]

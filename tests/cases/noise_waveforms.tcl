@@ -31,17 +31,19 @@ proc noise_waveforms::statistics {values} {
 
 # A differential sine sampled so that every rising zero crossing falls on a sample of exactly 0 V,
 # which linear interpolation finds without error. Clean periods run to the first crossing at or
-# after jitter_from, or past duration when there is no jitter. The next periods carry errors of
-# sigma times gaussian samples from seed, or alternately +sigma and -sigma. Periods that end before
-# creep_until swing 1 + creep times the amplitude, and the common mode is the share even of the
-# differential voltage. Each of columns is a name and a constant value.
+# after jitter_from or tone_from, or past duration when there is neither. The next periods carry
+# errors of sigma times gaussian samples from seed, or alternately +sigma and -sigma. From tone_from
+# the frequency swings instead by deviation (Hz) on a sine of the tone frequency until duration.
+# Periods that end before creep_until swing 1 + creep times the amplitude, and the common mode is the
+# share even of the differential voltage. Each of columns is a name and a constant value, or a name
+# and a level with the swing that the tone's sine adds to it.
 proc noise_waveforms::write_run {path args} {
     variable samples_per_period
     set options [dict merge [list -frequency 1.81e9 -amplitude 0.8 -duration 46e-9 -jitter_from {} \
-        -periods 0 -sigma 0.0 -seed 1 -pattern gaussian -creep 0.0 -creep_until 20e-9 -even 0.0 \
-        -columns {} -samples $samples_per_period] $args]
-    foreach name {frequency amplitude duration jitter_from periods sigma seed pattern creep creep_until
-            even columns samples} {
+        -periods 0 -sigma 0.0 -seed 1 -pattern gaussian -tone_from {} -deviation 0.0 -tone 1e6 \
+        -creep 0.0 -creep_until 20e-9 -even 0.0 -columns {} -samples $samples_per_period] $args]
+    foreach name {frequency amplitude duration jitter_from periods sigma seed pattern tone_from deviation
+            tone creep creep_until even columns samples} {
         set $name [dict get $options -$name]
     }
     set period [expr {1.0 / $frequency}]
@@ -50,10 +52,29 @@ proc noise_waveforms::write_run {path args} {
     # period lengths
     set lengths {}
     set time 0.0
-    set end [expr {$jitter_from eq {} ? $duration : $jitter_from}]
+    set end [expr {$jitter_from ne {} ? $jitter_from : $tone_from ne {} ? $tone_from : $duration}]
     while {$time < $end} {
         lappend lengths $period
         set time [expr {$time + $period}]
+    }
+    set tone_on $time
+    set rate [expr {2 * $pi * $tone}]
+    if {$tone_from ne {}} {
+        set crossing $time
+        set cycle 0
+        while {$crossing < $duration} {
+            incr cycle
+
+            # newton on the phase f0 x + deviation (1 - cos(rate x)) / rate, which is in cycles
+            set at [expr {$crossing + $period}]
+            for {set i 0} {$i < 4} {incr i} {
+                set x [expr {$at - $tone_on}]
+                set phase [expr {$frequency * $x + $deviation * (1 - cos($rate * $x)) / $rate - $cycle}]
+                set at [expr {$at - $phase / ($frequency + $deviation * sin($rate * $x))}]
+            }
+            lappend lengths [expr {$at - $crossing}]
+            set crossing $at
+        }
     }
     if {$jitter_from ne {}} {
         if {$pattern eq "gaussian"} {
@@ -67,10 +88,11 @@ proc noise_waveforms::write_run {path args} {
     }
 
     set names [list time v(outp) v(outn)]
-    set constants {}
+    set levels {}
     foreach {name value} $columns {
         lappend names $name
-        append constants " " [format %.10e $value]
+        lassign $value level swing
+        lappend levels [list $level [expr {$swing eq {} || $tone_from eq {} ? 0.0 : $swing}]]
     }
     set sines {0.0}
     for {set k 1} {$k < $samples} {incr k} {
@@ -83,9 +105,7 @@ proc noise_waveforms::write_run {path args} {
         set swing [expr {$start + $length < $creep_until ? (1 + $creep) * $amplitude : $amplitude}]
         set k 0
         foreach sine $sines {
-            set v [expr {$swing * $sine}]
-            append text [format "%.10e %.6e %.6e" [expr {$start + $k * $length / $samples}] \
-                [expr {($even + 0.5) * $v}] [expr {($even - 0.5) * $v}]] $constants \n
+            append text [row [expr {$start + $k * $length / $samples}] [expr {$swing * $sine}] $even $levels $tone_on $rate]
             incr k
         }
         set start [expr {$start + $length}]
@@ -93,11 +113,20 @@ proc noise_waveforms::write_run {path args} {
 
     # half a period after the last crossing, so that it is the record's last rise
     for {set k 0} {$k <= $samples / 2} {incr k} {
-        set v [expr {$amplitude * [lindex $sines $k]}]
-        append text [format "%.10e %.6e %.6e" [expr {$start + $k * $period / $samples}] \
-            [expr {($even + 0.5) * $v}] [expr {($even - 0.5) * $v}]] $constants \n
+        append text [row [expr {$start + $k * $period / $samples}] [expr {$amplitude * [lindex $sines $k]}] \
+            $even $levels $tone_on $rate]
     }
     files::write_text $path $text
+}
+
+proc noise_waveforms::row {time v even levels tone_on rate} {
+    set line [format "%.10e %.6e %.6e" $time [expr {($even + 0.5) * $v}] [expr {($even - 0.5) * $v}]]
+    set sine [expr {$time > $tone_on ? sin($rate * ($time - $tone_on)) : 0.0}]
+    foreach pair $levels {
+        lassign $pair level swing
+        append line " " [format %.10e [expr {$level + $swing * $sine}]]
+    }
+    return $line\n
 }
 
 # the admittance of a parallel tank of R, L and C, over the noise bench's sweep of 0.8 to 1.2 times 1.82 GHz

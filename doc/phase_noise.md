@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis, and its transient analysis carries no de
 
 The bench runs at the code and vtune nearest 1.82 GHz. It finds the code by bisection at vtune 0.6 V on 28 ns runs, and then the vtune by the secant between the code's frequencies at 0.2 and 1.0 V.
 
-**Sizing.** At the operating point a `.noise` run at 1.82 GHz gives each element's contribution to the tank's differential noise, and an AC run gives the transfer from a unit current between the element's terminals to the same output. Their ratio squared is the element's noise current density. A device's generators (channel, induced gate, gate and junction) are lumped into one drain-source current this way. The wide-band elements are the pair devices, the coil's two series halves and its two substrate resistors, the two tail resistors, the five bank switches, the two C_off switches and the two varactor halves. The bench fails when the elements it does not inject hold more than 5 % of the tank's differential noise at 1.82 GHz at the operating point (`tank_left_out_pct`, about 1 % at every corner). That share sees neither common-mode sources nor any low-offset path, so it does not stand for the sources that the bench counts only at low offset.
+**Sizing.** At the operating point a `.noise` run at 1.82 GHz gives each element's contribution to the tank's differential noise, and an AC run gives the transfer from a unit current between the element's terminals to the same output. Their ratio squared is the element's noise current density. A device's generators (channel, induced gate, gate and junction) are lumped into one drain-source current this way. The wide-band elements are the pair devices, the coil's two series halves and its two substrate resistors, the two tail resistor arrays (ten units each, counted as one source), the two tail switches, the five bank bits (two series switches each, counted as one source across the bit's plates), the two C_off switches and the two varactor halves. The bench fails when the elements it does not inject hold more than 5 % of the tank's differential noise at 1.82 GHz at the operating point (`tank_left_out_pct`, about 1 % at every corner). That share sees neither common-mode sources nor any low-offset path, so it does not stand for the sources that the bench counts only at low offset.
 
 **Injection.** Each wide-band element gets a current source of a unit Gaussian `trrandom` sequence (sample interval 20 ps, which repeats for the fixed seed) times sqrt(K S / (2 t_s)), with S its density, t_s the interval and K = 1000 (30 dB). The sources switch on at 30 ns, once the oscillation has settled. A pair device's source also follows its instantaneous conduction current, as sqrt(|i_d(t)| / I_D). The bench takes i_d(t) from a copy of the device on its terminal voltages less a second copy without mobility (`factuo` of 1e-6). Their charges, and so their displacement currents, are the same within 0.2 %, so the difference is the conduction current alone.
 
@@ -16,20 +16,24 @@ The bench runs at the code and vtune nearest 1.82 GHz. It finds the code by bise
 
 | source | density at 1 MHz | step |
 | --- | --- | --- |
-| `vreg` | 9 nV/rtHz, the regulator's budget, until the regulator exists | 10 mV |
+| `vreg` | 9 nV/rtHz, the regulator's budget, until the regulator exists | sensitivity from a 5 mV tone at 1 MHz over 6000 periods, read as frequency modulation; a static step of 10 mV printed beside it |
 | gate node | the gate divider's two resistors at the gate node, from `.noise` | 1.5 uA into the node, read as the node's mean voltage |
 | pair flicker, each device | the device's flicker generator, as drain current, from `.noise` over its transfer | 1 % of each device's conduction current, added in parallel |
-| tail flicker, each resistor | the resistor's density at 1 MHz less its density at 1.82 GHz, as current | 1 % of each resistor's current, added in parallel |
-| enable switch | the switch and the two devices of its gate inverter at the tail node, over the transfer of a current beside the switch, from `.noise` | 1 % of the two sides' current, added beside the switch |
-| plate bias of each bit | the divider, its pull-down and the two plate resistors (for b3 and b4 also the C_off plates' resistors) at the mean of the bit's two bank plates, from `.noise` | a current into the bias node that moves it about 10 mV, read as the mean of the two plates |
+| tail flicker, each side | the array's density at 1 MHz less its density at 1.82 GHz, as current from `vreg` to the tail node | 1 % of each array's current, added in parallel |
+| tail switch flicker, each side | the switch's flicker generator, as drain current, from `.noise` over its transfer | 1 % of the pair current, added beside each switch |
+| bias node | the filter resistor and every device of the replica, servo and mirror, at the filtered node nbf, from `.noise` | a current into nbf that moves it about 3 mV, read as the node's mean voltage |
+| reference | the reference fixture's resistor at nbf, from `.noise`, so through the filter | 1 % of the reference current, read at nbf; the shift per percent is printed as well |
+| plate bias of each bit | the divider, its pull-down and the three resistors of the plates and mid-point (for b3 and b4 also the C_off plates' resistors) at the mean of the bit's two bank plates, from `.noise` | a current into the bias node that moves it about 10 mV, read as the mean of the two plates |
 
-Both pair devices and both tail resistors are stepped together, so one device's sensitivity is half the shift, and the two devices' uncorrelated terms add 3 dB. Every bit's plate bias is stepped, on or off, because an on bit's plates set its switch's gate-source voltage and so its on-resistance. The step runs' curvature (f_up + f_down - 2 f_base over f_up - f_down) is printed as its greatest over the sources, `step_curvature`, 0.023 to 0.034 in the runs below. That greatest is an on bit's plate bias, whose switch's resistance bends with the step. Computed per source from the same runs' step records outside the bench, every other source's curvature is at most 0.011.
+`vreg` takes its sensitivity from the tone because the bias filter's capacitor returns to `vreg`. Above the filter's pole the switches' gates follow `vreg` through the capacitor, while a static step reaches them through the replica, which tracks it (design review, D3).
 
-**40 kHz.** The white terms (wide-band, `vreg`, gate node) rise as 1/df^2 from 1 MHz and the flicker terms as 1/df^3. The enable switch and the plate bias nodes take their own density at 40 kHz from the same `.noise`, because their densities are not flat. The plates of b4 read 88.9 nV/rtHz at 40 kHz and 39.4 at 1 MHz at slow_hot, as its bias node also carries the C_off plates. The result is printed as `pn_40khz_dbc`, a Leeson estimate. `flicker_corner_khz` is the corner that the pair's and tail's flicker terms give the wide-band part.
+Both pair devices, both tail arrays and both tail switches are stepped together, so one device's sensitivity is half the shift, and the two devices' uncorrelated terms add 3 dB. Every bit's plate bias is stepped, on or off, because an on bit's plates set its switch's gate-source voltage and so its on-resistance. The step runs' curvature (f_up + f_down - 2 f_base over f_up - f_down) is printed as its greatest over the sources, `step_curvature`, 0.023 to 0.034 in the runs below. That greatest is an on bit's plate bias, whose switch's resistance bends with the step. Computed per source from the same runs' step records outside the bench, every other source's curvature is at most 0.011.
+
+**40 kHz.** The white terms (wide-band, `vreg`, gate node) rise as 1/df^2 from 1 MHz and the flicker terms (pair, tail, tail switch) as 1/df^3. The bias node, the reference and the plate bias nodes take their own density at 40 kHz from the same `.noise`, because their densities are not flat, the first two behind the bias filter. The result is printed as `pn_40khz_dbc`, a Leeson estimate. `flicker_corner_khz` is the corner that the pair's and tail's flicker terms give the wide-band part.
 
 ## Method checks
 
-`make noise-method` runs the checks at tt, outside CI, and `benches/noise_method.tcl` prints their figures.
+`make noise-method` runs the checks at tt, outside CI, and `benches/noise_method.tcl` prints their figures. The figures below are from the first core design, and `make noise-method` has not been run on the second.
 
 | check | tolerance | figure | run |
 | --- | --- | --- | --- |

@@ -21,14 +21,14 @@ Here w0 is 2 pi times 1.82 GHz, l is the wire length and h is the substrate dept
 
 | parameter | meaning | default |
 | --- | --- | --- |
-| w, s, d | trace width, spacing and inner diameter across flats, as in the kit's inductor PCell | 12, 2.1 and 255 um |
+| w, s, d | trace width, spacing and inner diameter across flats, as in the kit's inductor PCell | 16, 2.1 and 261 um |
 | nr_r | turns | 5 |
-| q | stated Q of the series branch at 1.82 GHz and 27 C | 12 |
+| q | stated Q of the series branch at 1.82 GHz and 27 C | 14.9 |
 | k | coupling of the two halves | 0.76 |
 | substrate_resistivity | in ohm cm | 50 |
 | substrate_depth | h | 60 um |
 
-The subcircuit takes lengths in metres, as the kit's netlists give them (`w=12u`), and the procedure takes them in microns. A global `.param coil_q_scale = 1` in the model file multiplies q. In ngspice 45 a `.param coil_q_scale = 0.8` placed after the include takes effect, and so does `alterparam coil_q_scale = 0.8` followed by `reset`. The same `.param` placed before the include is overridden by the file's own without a warning, and `alterparam` without `reset` changes nothing (test `spiral-ngspice-scale`).
+The subcircuit takes lengths in metres, as the kit's netlists give them (`w=16u`), and the procedure takes them in microns. A global `.param coil_q_scale = 1` in the model file multiplies q. In ngspice 45 a `.param coil_q_scale = 0.8` placed after the include takes effect, and so does `alterparam coil_q_scale = 0.8` followed by `reset`. The same `.param` placed before the include is overridden by the file's own without a warning, and `alterparam` without `reset` changes nothing (test `spiral-ngspice-scale`).
 
 ## Expressions
 
@@ -65,37 +65,40 @@ The substrate depth of 60 um is the one at which the shunt conductance per unit 
 
 ## Block coil
 
-The core needs about 13 nH differential (6.5 nH per half as L_diff / 2), a stated Q of 12 at 1.82 GHz and a conductor-loss bound well above 12. Three geometries at the kit's smallest spacing meet the inductance. The figures come from `hamor::spiral_model` with q = 12.
+The core needs about 13 nH differential (6.5 nH per half as L_diff / 2). The architecture, section Second design of the tail and bias, states a Q of 14.9 at 1.82 GHz for the coil and keeps its conductor-loss bound 34 % above that figure, as the first design did with a Q of 12. The table gives the first design's coil and three geometries at the kit's smallest spacing of 2.1 um that meet the inductance, each with the stated q of its row. The figures come from `hamor::spiral_model`.
 
-| geometry | L_diff | Q bound | d_out | footprint | C_ox per port | port Q at 1.82 GHz |
-| --- | --- | --- | --- | --- | --- | --- |
-| n = 5, w = 12, d = 255 um | 12.99 nH | 16.1 | 391.8 um | 0.127 mm2 | 52.1 fF | 10.19 |
-| n = 5, w = 10, d = 251 um | 13.01 nH | 14.0 | 367.8 um | 0.112 mm2 | 41.5 fF | 10.51 |
-| n = 4, w = 12, d = 366 um | 13.01 nH | 15.5 | 474.6 um | 0.187 mm2 | 54.1 fF | 10.12 |
+| geometry | L_diff | Q bound | stated q | bound / q | d_out | footprint | C_ox per port | port Q at 1.82 GHz |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| n = 5, w = 12, d = 255 um, first design | 12.99 nH | 16.1 | 12 | 1.34 | 391.8 um | 0.127 mm2 | 52.1 fF | 10.19 |
+| n = 5, w = 16, d = 261 um | 13.01 nH | 19.9 | 14.9 | 1.34 | 437.8 um | 0.159 mm2 | 75.0 fF | 11.35 |
+| n = 5, w = 14, d = 258 um | 12.98 nH | 18.1 | 14.9 | 1.21 | 414.8 um | 0.143 mm2 | 63.2 fF | 11.81 |
+| n = 4, w = 16, d = 379 um | 12.99 nH | 19.4 | 14.9 | 1.30 | 519.6 um | 0.224 mm2 | 77.1 fF | 11.27 |
 
-The block uses the first, whose bound sits 34 % above the stated Q. The 10 um trace saves 10 fF per port but leaves only 17 % for what the bound leaves out, and four turns cost about half as much area again for a lower bound. Six turns of 12 um (d = 184 um) reach a bound of 16.3 in 0.101 mm2, but fill the coil further towards its centre, where the proximity effect that the bound leaves out is strongest.
+The block uses five turns of 16 um, whose bound keeps the first design's 34 % over the higher stated Q. Against the 12 um coil it takes 0.032 mm2 (25 %) more area and adds 22.9 fF of oxide capacitance at each port. The 14 um trace saves 11.8 fF per port and gives a higher port Q for the same stated Q, but its bound sits only 21 % above it. Four turns of 16 um take 41 % more area than five for a lower bound and more oxide capacitance.
 
 | figure | value | made by |
 | --- | --- | --- |
-| L_diff, current sheet | 12.99 nH | `hamor::spiral_model`, test `spiral-block` |
-| L_diff, modified Wheeler | 13.06 nH | `hamor::spiral_model`, test `spiral-wheeler-block` |
-| L_diff, sum over the drawn halves | 12.38 nH | `tests/cases/spiral_halves.py 12 2.1 255 5`, test `spiral-halves-coupling` |
+| L_diff, current sheet | 13.01 nH | `hamor::spiral_model`, test `spiral-block` |
+| L_diff, modified Wheeler | 13.01 nH | `hamor::spiral_model`, test `spiral-wheeler-block` |
+| L_diff, sum over the drawn halves | 12.43 nH | `tests/cases/spiral_halves.py 16 2.1 261 5`, test `spiral-halves-coupling` |
 | L_diff / 2 | 6.50 nH | `hamor::spiral_model` |
-| self inductance per half, L_half | 3.69 nH | `hamor::spiral_model` |
+| self inductance per half, L_half | 3.70 nH | `hamor::spiral_model` |
 | mutual inductance | 2.81 nH | `hamor::spiral_model` |
-| k | 0.76 (0.765 from the sum) | `tests/cases/spiral_halves.py 12 2.1 255 5` |
-| R_half at 27 C and 125 C | 6.19 and 8.50 ohm | `hamor::spiral_model`, and ngspice in test `spiral-ngspice` |
-| R_ac per half at the bound | 4.62 ohm | `hamor::spiral_model` |
-| Q bound at 1.82 GHz | 16.1 | `hamor::spiral_model`, test `spiral-block` |
-| C_ox at LA and LB, at LC | 52.1 fF, 104.1 fF | `hamor::spiral_model` |
-| R_sub and C_sub at LA and LB | 1.87 kohm, 28.2 fF | `hamor::spiral_model` |
-| outer diameter | 391.8 um | `hamor::spiral_model` |
-| port L and Q at 1.82 GHz | 13.26 nH, 10.19 | `hamor::spiral_port`, and ngspice within 2 % in test `spiral-ngspice` |
-| port Q with the coil at 80 % of q | 8.36 | `hamor::spiral_port`, and ngspice within 2 % in test `spiral-ngspice` |
+| k | 0.76 (0.750 from the sum) | `tests/cases/spiral_halves.py 16 2.1 261 5`, test `spiral-halves-coupling` |
+| R_half at 27 C and 125 C | 4.99 and 6.85 ohm | `hamor::spiral_model`, and ngspice in test `spiral-ngspice` |
+| R_ac per half at the bound | 3.73 ohm | `hamor::spiral_model` |
+| Q bound at 1.82 GHz | 19.94 | `hamor::spiral_model`, tests `spiral-block` and `spiral-block-bound-over` |
+| bound over the stated q of 14.9 | 1.34 | `hamor::spiral_model`, test `spiral-block` |
+| C_ox at LA and LB, at LC | 75.0 fF, 150.0 fF | `hamor::spiral_model` |
+| R_sub and C_sub at LA and LB | 1.30 kohm, 40.7 fF | `hamor::spiral_model` |
+| outer diameter | 437.8 um | `hamor::spiral_model` |
+| footprint | 0.159 mm2 | `hamor::spiral_model` |
+| port L and Q at 1.82 GHz | 13.41 nH, 11.35 | `hamor::spiral_port`, and ngspice within 2 % in test `spiral-ngspice` |
+| port Q with the coil at 80 % of q | 9.48 | `hamor::spiral_port`, and ngspice within 2 % in test `spiral-ngspice` |
 
-The coupling is the ratio of the partial mutual inductance of the two halves to their partial self inductance, summed over the centre lines of the drawn segments (each half takes one side of each ring in turn, inward from its port). That sum gives an inductance about 5 % below the current sheet expression, so its k is taken as it stands. The coupling does not change L_diff, R_half or the differential figures. It sets the common-mode inductance from LA and LB together to LC, L_half (1 - k) / 2 or 0.44 nH, on which the even-mode checks of the core depend.
+The coupling is the ratio of the partial mutual inductance of the two halves to their partial self inductance, summed over the centre lines of the drawn segments (each half takes one side of each ring in turn, inward from its port). That sum gives an inductance about 4.5 % below the current sheet expression, so its k is taken as it stands. The default k of 0.76 is the sum's figure for the 12 um coil. The 16 um coil gives 0.750, within the 0.02 that test `spiral-halves-coupling` allows, so the default is kept. The coupling does not change L_diff, R_half or the differential figures. It sets the common-mode inductance from LA and LB together to LC, L_half (1 - k) / 2 or 0.44 nH, on which the even-mode checks of the core depend.
 
-The stated Q of 12 is the Q of the series branch. The substrate path takes the port Q at 1.82 GHz down to 10.2, so the tank sees less than the stated figure.
+The stated Q of 14.9 is the Q of the series branch. The substrate path takes the port Q at 1.82 GHz down to 11.35, so the tank sees less than the stated figure.
 
 ## Limits
 
@@ -103,7 +106,7 @@ The bound counts the spiral's turns only. The leads, the TopMetal1 underpasses a
 
 C_ox is the plate value of the trace area. The fringe field at the edges of the winding is not small over 11 um of oxide and is not in the model, and neither is the capacitance between turns or across the underpasses. The model's capacitance is therefore a lower estimate.
 
-The series resistance does not vary with frequency. It is set at 1.82 GHz, so the model's DC resistance (12.4 ohm across LA and LB) is well above the coil's.
+The series resistance does not vary with frequency. It is set at 1.82 GHz, so the model's DC resistance (9.98 ohm across LA and LB for the block coil, from an ngspice operating point) is well above the coil's.
 
 The substrate resistance has no temperature coefficient.
 
