@@ -18,10 +18,11 @@ vcoilq coil_q 0 dc {coil_q_scale}
 .param warm = 0
 .param c_side = 1.25p
 
-* en rises at 10 ns and falls at 2.5 us. The bypass fixture closes with en and opens
-* 1.5 us later, after the bias node has ramped down at the servo's sink current and settled.
-ven en 0 pulse({1.2 * warm} 1.2 10n 100p 100p 2489.9n 1)
-vbyp byp 0 pulse(0 {1.2 * (1 - warm)} 10n 100p 100p 1499.9n 1)
+* en rises at 10 ns and falls at 4.5 us. The bypass fixture closes with en and opens
+* 3 us later, after the bias node has ramped down at the servo's sink current and settled,
+* which takes about 2.5 us at slow_hot because the servo's loop is slow (finding N7).
+ven en 0 pulse({1.2 * warm} 1.2 10n 100p 100p 4489.9n 1)
+vbyp byp 0 pulse(0 {1.2 * (1 - warm)} 10n 100p 100p 2999.9n 1)
 vb0 b0 0 dc 1.2
 vb1 b1 0 dc 1.2
 vb2 b2 0 dc 1.2
@@ -64,11 +65,13 @@ foreach code 31 0
     alter vb4 dc = $&volt
     let tune = 1.0 - 0.8 * code / 31
     alter vvt dc = $&tune
+    * only the written vectors are kept, because all of them over 5 us pass ngspice's 5 GB limit
+    save outp outn coil_q i(bvreg) x1.nbf
     if warm = 1
       tran 5p 100n 0 5p
       wrdata settled-{$code}.txt v(outp) v(outn)
     else
-      tran 5p 3u 0 5p
+      tran 5p 5u 0 5p
       wrdata start-{$code}.txt v(outp) v(outn) v(coil_q) i(bvreg) v(x1.nbf)
     end
     destroy all

@@ -6,8 +6,8 @@ set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
 
 # timing of the deck
 set rise 10e-9
-set fall 2.5e-6
-set end 3.0e-6
+set fall 4.5e-6
+set end 5.0e-6
 
 # the supply current is read as its mean over each window, so that the tank's ripple drops out
 set current_window 10e-9

@@ -408,3 +408,104 @@ A review of what had landed with the core, the phase-noise method and the size r
      - moderate
      - Open. One-sided steps from the base run for the new sources would save about 55 s a corner. The bench does not run in CI yet.
      - doc/benches.md, section "Wall time".
+
+Review of the second core design
+--------------------------------
+
+The five cases of the architecture's design review (section "Review of the second core design") against the second design as built. Each status names the run of ``make core-benches`` at the commit that holds this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 18 12
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+     - status
+   * - D1
+     - The core current copies the relative noise of I_ref / N, so the bias filter needs a pole under 57 kHz, and a filter node starting at 0 V let fast_hot draw 8.0 mA for microseconds.
+     - serious
+     - The filter (3.24 Mohm and about 9.6 pF, a pole near 5 kHz at tt) has a transmission-gate bypass closed by ``byp``. While it is closed the servo pre-charges the node and ramps it down from ``vreg`` at its sink current, about 1 V/us, so the tail current rises over about 0.5 us. ``byp`` is a fixture pulse of 1.5 us from ``en`` until the regulator exists.
+     - The startup bench, its greatest 10 ns mean of the current while ``en`` is high (``i_ramp_peak_ma``), and tests ``startup-figures``, ``startup-current-*``.
+     - XD1
+   * - D2
+     - The bias node's sensitivity is 1 / (R + 1 / gm), 106 to 129 MHz/V at fast_hot, so the inherited 9 nV/rtHz would cost -121.7 to -123.4 dBc/Hz.
+     - serious
+     - The bias node, filter resistor and the replica, servo and mirror included, is read by ``.noise`` at the filtered node and counted with its own static step at every corner.
+     - The noise bench's ``bias_density_nv``, ``k_bias_mhz_v`` and ``pn_bias_1mhz_dbc``; tests ``noise-bench-*`` on the bias source.
+     - Covered at schematic level. 2.28 nV/rtHz at fast_hot against 3.5, and 0.82 to 1.38 at the other corners. Its sensitivity reads 37.8 to 140.8 MHz/V, and the term -137.9 to -148.6 dBc/Hz (doc/phase_noise.md).
+   * - D3
+     - With the filter capacitor to ground the bias node stops following ``vreg`` above the pole, and the static ``vreg`` step reads 23 to 25 dB under the 1 MHz figure.
+     - serious
+     - The filter capacitor returns to ``vreg``. The noise bench takes ``vreg``'s sensitivity from a 5 mV tone at 1 MHz over 6000 periods and prints the static step beside it.
+     - The noise bench's ``k_vreg_mhz_v`` (tone) and ``k_vreg_step_mhz_v`` at every corner; tests ``noise-bench-tone-*``.
+     - Covered at schematic level. The tone reads 6.3 to 8.4 MHz/V at tt and the hot corners and 50 to 60 MHz/V at the cold ones, against static steps of 5.6 to 14.7 and -39 to -56 MHz/V. The ``vreg`` term is -128.4 to -148.0 dBc/Hz.
+   * - D4
+     - The main switch ran at 0.18 V V_SD against the replica's 0.63 V, so the copy came out 6.6 % short at slow_cold and the spread reached 1.49 with the reference's slope. The I_ref / N sink had 0.15 V of headroom at slow_cold.
+     - serious
+     - A pair device of 1/200 under the replica switch holds its V_SD to the main switches' (within 3 mV at every corner in DC operating points). A common-gate servo with Ma and Mb of the replica switch's size sets the replica's current, so the sinks' copy errors cancel. The fixture's slope was chosen against the spread, and the sink was run with ``vreg`` at 1.15 V.
+     - The supply bench's current at every corner and ``benches/spread.tcl``; DC operating points at 1.15 V (doc/core_design.md).
+     - Covered at schematic level. The main and replica switches' V_SD agree within 2.1 mV and the copy of ``iref`` is -1.3 to +2.0 % over the corners in DC operating points. The supply bench reads 3.536 mA (slow_hot) to 4.346 mA (fast_cold), a spread of 1.229 against 1.25 from ``benches/spread.tcl``, with fast_hot at 4.319 mA. With ``vreg`` at 1.15 V the slow_cold current falls by 1.1 % and the sink's drain sits at 0.31 V.
+   * - D5
+     - The second design's amplitude at the fast corners would put 1.5 to 1.8 V across an off bank switch at code 0.
+     - serious
+     - Each bit joins its plates with two switches in series, each at twice the bit's width, with the mid-point biased with the plates, so that an off switch takes half of the plates' differential swing.
+     - The stress bench at every corner at codes 0 and 31, vtune 0.2 and 1.0 V.
+     - Covered at schematic level, with little margin. The stress bench reads 1.418 to 1.497 V over the corners, the greatest an off b4 switch's gate-drain voltage at code 0 at slow_cold (1.497 V) and fast_cold (1.495 V) (finding N8).
+
+Findings from the second core design
+------------------------------------
+
+These came from building the second design and from its benches. Severity follows the review's scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - A servo with Ma at a quarter of Mb's width copied ``iref`` 6 % short at slow_cold and 3.8 % over at fast_hot. The NMOS sinks' output conductance is about 2 % per 100 mV even at L = 8 um, and Ma's 0.75 um width shifted its threshold against Mb's 3 um, which put 10 to 34 mV between the two resistor ends.
+     - serious
+     - Ma and Mb are the replica switch's own size at its own current, and the servo's resistor carries as much as the replica's, so the two sinks see nearly the same drain voltage and their errors cancel. The copy error falls to -1.3 to +2.0 % over the corners in DC operating points.
+     - The supply bench's currents and ``benches/spread.tcl``.
+   * - N2
+     - The bypass as a single NMOS stopped passing once the bias node was within a threshold of the 1.2 V bypass level, so the node crept down from ``vreg`` at 0.27 V/us and the core had not started 2.5 us after ``en``.
+     - serious
+     - A transmission gate, its PMOS driven through an inverter on ``vreg``.
+     - The startup bench at every corner.
+   * - N3
+     - The gate node's sensitivity is 114 to 265 MHz/V against 16 to 48 MHz/V in the first design, because with a current-defined tail the gate moves both sources. With the divider's 3.3 kohm its term is the largest low-offset one at every corner, -118.7 to -122.9 dBc/Hz.
+     - serious
+     - Open. A filtered gate network is proposed (doc/phase_noise.md, section "Analysis"). It is the third attempt's.
+     - The noise bench's ``pn_gate_1mhz_dbc``.
+   * - N4
+     - The core runs voltage-limited except at the hot corners. The pair enters triode at the top of each cycle and at the cold corners the tail switches leave saturation at the swing's peak. The noise factor from Leeson's formula is 8.2 to 12.6 dB against about 3 dB in the first design, and the cold corners' sensitivity to ``vreg`` at 1 MHz rises to 50 to 60 MHz/V.
+     - serious
+     - Open. An amplitude loop that holds about 0.75 V per side is proposed for the third attempt.
+     - The noise bench's wide-band part, tank power and loaded Q at every corner.
+   * - N5
+     - The band's edges have little left for layout: code 0 at slow_cold reads 1.9410 GHz against 1.94, and code 31 at fast_hot 1.6962 GHz against 1.70. Code 0 at tt is 1.962 GHz against the frequency plan's 2.04.
+     - serious
+     - Open. The extracted core needs more tuning ratio, from less fixed capacitance at the sources (the tail switches' 200 to 225 fF) or a larger bank.
+     - The tune bench at every corner.
+   * - N6
+     - The tone's reading of ``vreg``'s sensitivity is a magnitude, so the bench cannot tell whether the 1 MHz and the static sensitivities have the same sign.
+     - minor
+     - Open. The term is squared, so the phase-noise figure does not depend on it.
+     - Tests ``noise-bench-tone-*``.
+   * - N7
+     - The servo's loop is slow. Both its devices are degenerated by their ten rppd units (gm R of about 1), so the bias node sees about 27 uS at slow_hot (37.5 kohm in an AC run), and with the 9.6 pF filter capacitor the node settles with a time constant of about 0.4 us after its ramp. A bypass of 1.5 us froze the node 70 mV above its value at slow_hot, and the start's amplitude came out 15 % under the settled run's.
+     - serious
+     - The bypass fixture holds for 3 us, and the startup bench's ``en`` falls at 4.5 us. Open for the block's 2 us start from off: a faster servo (less degeneration, or a larger current in Ma and Mb than in the replica) is proposed with the third attempt.
+     - The startup bench at every corner; the ``startup`` row.
+   * - N8
+     - An off bank switch's gate-drain voltage is the plate bias plus the plate's swing, which the two series switches do not halve. At the cold corners, code 0, it reads 1.495 and 1.497 V against 1.5 V, which leaves nothing for mismatch or layout.
+     - serious
+     - Open. The amplitude loop proposed for the third attempt (N4) lowers the swing; a plate bias nearer 0.5 V would lower it too, inside the forward-bias limit of the off plate.
+     - The stress bench at every corner, codes 0 and 31; the ``lv_stress`` row.

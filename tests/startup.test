@@ -233,7 +233,7 @@ test startup-current-ripple {a ripple at the tank frequency on the current} -bod
 test startup-current-inside {current plateaus at the two ends of en's window} -body {
     startup_figures [startup_variant current_inside {
         start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {10e-9 60e-9 8e-3}}
-        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {2.45e-6 2.5e-6 7e-3}}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {4.45e-6 4.5e-6 7e-3}}
     }] {i_ramp_peak_code31_ma 8.000 0.0005 i_ramp_peak_code0_ma 7.000 0.0005}
 } -result {}
 
@@ -241,7 +241,7 @@ test startup-current-inside {current plateaus at the two ends of en's window} -b
 test startup-current-outside {current plateaus just outside en's window} -body {
     startup_figures [startup_variant current_outside {
         start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {0 10e-9 8e-3}}
-        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {2.5e-6 2.55e-6 7e-3}}
+        start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -current 3e-3 -currents {4.5e-6 4.55e-6 7e-3}}
     }] {i_ramp_peak_code31_ma 4.000 0.0005 i_ramp_peak_code0_ma 3.000 0.0005 i_settled_code0_ma 3.000 0.0005}
 } -result {}
 
@@ -286,7 +286,7 @@ test startup-creeping {an envelope still creeping at en falling} -body {
 
 test startup-settling-past {an envelope that changes 2.1 % over the window} -body {
     startup_failure [startup_variant settling_past {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -creep 0.021}}]
-} -match glob -result {1 0 {code 0, start-0.txt: settled: envelope changed 2.1 % over the last 3e-07 s, limit 2 %}}
+} -match glob -result {1 0 {code 0, start-0.txt: settled: envelope changed 2.07 % over the last 3e-07 s, limit 2 %}}
 
 test startup-settling-inside {an envelope that changes 1.9 % over the window} -body {
     startup_figures [startup_variant settling_inside {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 0.03 -creep 0.019}}] \
@@ -304,11 +304,11 @@ test startup-agreement-inside {a start 1.9 % under the settled-amplitude run} -b
 
 test startup-not-stopping {an oscillation that goes on after en falls} -body {
     startup_failure [startup_variant not_stopping {start-0 {-frequency 2.5e8 -sigma 3e7 -plateau 0.7 -stop 1.0}}]
-} -result {1 0 {code 0, start-0.txt: fallen: the envelope is still 100 % of 0.7 after 2.995e-6 s, limit 5 %}}
+} -match glob -result {1 0 {code 0, start-0.txt: fallen: the envelope is still 100 % of 0.7 after 4.995*e-6 s, limit 5 %}}
 
 test startup-stop-past {5.1 % of the settled amplitude left at the end} -body {
     startup_failure [startup_variant stop_past {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.051}}]
-} -match glob -result {1 0 {code 31, start-31.txt: fallen: the envelope is still 5.1 % of 0.8 after 2.995e-6 s, limit 5 %}}
+} -match glob -result {1 0 {code 31, start-31.txt: fallen: the envelope is still 5.1 % of 0.8 after 4.995*e-6 s, limit 5 %}}
 
 test startup-stop-inside {4.9 % of the settled amplitude left at the end} -body {
     startup_figures [startup_variant stop_inside {start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.049}}] \
@@ -374,7 +374,7 @@ test startup-short {a start run that ends before en falls} -body {
     puts $channel [join $lines \n]
     close $channel
     startup_failure $folder
-} -match glob -result {1 0 {code 31, start-31.txt: the run ends at 1.2475e-6 s, short of 3.0e-6 s}}
+} -match glob -result {1 0 {code 31, start-31.txt: the run ends at 1.2475e-6 s, short of 5.0e-6 s}}
 
 test startup-no-coil-column {a start run without v(coil_q)} -body {
     set folder [startup_variant no_coil_column {}]

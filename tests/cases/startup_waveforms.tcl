@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval startup_waveforms {
     variable samples_per_period 4
     variable rise 10e-9
-    variable fall 2.5e-6
+    variable fall 4.5e-6
     variable window 0.3e-6
 }
 
@@ -23,7 +23,7 @@ proc startup_waveforms::write_start {path args} {
     variable fall
     variable window
     set options [dict merge {-frequency 2e8 -seed 1e-4 -sigma 2e7 -plateau 0.8 -creep 0.0 -even 0.0
-        -stop 0.0 -offset 0.0 -coil_q 1.0 -bump 0.0 -duration 3e-6 -current 4e-3 -currents {}
+        -stop 0.0 -offset 0.0 -coil_q 1.0 -bump 0.0 -duration 5e-6 -current 4e-3 -currents {}
         -ripple 0.0} $args]
     foreach name {frequency seed sigma plateau creep even stop offset coil_q bump duration current currents ripple} {
         set $name [dict get $options -$name]

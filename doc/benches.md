@@ -1,34 +1,38 @@
 # Benches
 
-Each bench is an ngspice deck in `benches/` with its post-processing in Tcl beside it, run by `signoff sim` with the kit's models at each corner. The core's benches feed `hamor_core` from a fixture `vreg` of 1.30 V + 1.2 mV/K (T - 27 C) until the regulator exists, and load each tank node with 20 fF. Numerical settings are in `models/numerics.inc`, which `signoff/hamor.toml` includes in every run, with `set num_threads=1` in its init lines.
+Each bench is an ngspice deck in `benches/` with its post-processing in Tcl beside it, run by `signoff sim` with the kit's models at each corner. The core's benches feed `hamor_core` from a fixture `vreg` of 1.30 V + 1.2 mV/K (T - 27 C) and a fixture reference current on `iref` until the regulator exists, and load each tank node with 20 fF. The reference fixture is a voltage of 0.1418 V (1 - 5e-5 (T - 27 C)) across an rppd of 2 um by 116 um, copied onto `iref` from `vreg` by a current-controlled source, so that it follows the res corner. The bypass input `byp` is a fixture too, low in every run that starts from the operating point. Numerical settings are in `models/numerics.inc`, which `signoff/hamor.toml` includes in every run, with `set num_threads=1` in its init lines.
 
 | bench | runs per corner | method | figures |
 | --- | --- | --- | --- |
 | tune | 64 runs of 40 ns, 4 ps maximum step | each code at vtune 0.2 and 1.0 V from its operating point and a 0.4 pC differential kick; the frequency over 40 periods after 12 ns | f_low_ghz, f_high_ghz, overlap_min_mhz, kvco_min_mhz_v, kvco_max_mhz_v, amplitude_min_v, i_core_max_ma, i_core_min_ma |
 | loop_gain | 20 runs of 25 ns, 4 ps maximum step, and 2 AC runs | codes 0, 7, 15, 23 and 31, the pair on and off, the coil at 100 % and 80 % of its Q, from a 2 aC kick; at code 31 the pole also from the differential admittance, which must give a loop gain within 10 % of the growth's excess over 1 | loop_gain_high, loop_gain_low and loop_gain_min, each also at 80 % Q, with the rates behind them, and loop_gain_low_ac |
 | capacitance | two operating points and their AC runs | the per-side capacitance of every element at codes 0 and 31 | c0_* and c31_* |
-| noise | 7 search runs of 28 ns, `.op`, `.noise` and AC sizing, one tank AC sweep, one run of 0.63 us with 17 injected sources, 21 step runs of 45 to 72 ns | the code and vtune nearest 1.82 GHz, the wide-band part from the period jitter of about 1090 periods and the low-offset part from the sensitivity of each of ten sources, among them the enable switch and each bit's plate bias (doc/phase_noise.md) | pn_1mhz_dbc, pn_40khz_dbc, the two parts and each low-offset term, the sensitivities and densities behind them |
-| startup | per code (31 and 0), one start of 0.6 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` rises at 10 ns and falls at 0.5 us; t90 against the settled run's amplitude | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max |
+| noise | 7 search runs of 28 ns, `.op`, `.noise` and AC sizing, one tank AC sweep, one run of 0.63 us with 19 injected sources, 25 step runs of 45 to 72 ns, one run of 3.3 us with a 5 mV tone at 1 MHz on `vreg` | the code and vtune nearest 1.82 GHz, the wide-band part from the period jitter of about 1090 periods and the low-offset part from the sensitivity of each of twelve sources, among them the tail switches, the bias node, the reference and each bit's plate bias, with `vreg`'s sensitivity from the tone (doc/phase_noise.md) | pn_1mhz_dbc, pn_40khz_dbc, the two parts and each low-offset term, the sensitivities and densities behind them |
+| startup | per code (31 and 0), one start of 3 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` and `byp` rise at 10 ns, `byp` falls at 1.51 us and `en` at 2.5 us; t90 against the settled run's amplitude; the current from `vreg` as its mean over 10 ns windows while `en` is high | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max, i_ramp_peak_ma and its two codes, i_settled_code31_ma, i_settled_code0_ma |
 | supply | codes 0 and 31 at vtune 0.6 V, `vreg` at its fixture value and 50 mV either side, 40 ns each | the mean current drawn from the fixture after 12 ns, and the pushing at `vreg` as the least-squares slope of the frequency | i_core_max_ma, i_core_code0_ma, i_core_code31_ma, push_vreg_mhz_v and its two codes |
 | stress | codes 0 and 31 at vtune 0.2 and 1.0 V, 40 ns each | every sg13_lv device that the core's netlist holds, its terminal voltages from 12 ns on | lv_peak_v, lv_peak_switch_v (bank and C_off switches), lv_junction_v (drain and source junctions, apart) |
 
-The noise, startup, supply and stress benches also run at slow_hot with the coil at 80 % of its Q (`--at coil_q_scale=0.8`), and each prints the scale it ran with. A tune or loop-gain run fails, and so does the bench, when a tank node starts more than 0.1 V from ground (a failed operating point, finding K2 of doc/design_review.rst), or when its common-mode swing is 10 % of the differential swing or more. A tune run also fails when its envelope changes by 2 % or more over its last 20 ns, or when its differential amplitude ends under 0.2 V. The settling window is 20 ns and not the architecture's 0.3 us (K7). The 0.2 V floor is a third of the least amplitude the bench reads at any corner (0.454 V at slow_hot), until the characterisation gives a floor for each corner and code.
+The noise, startup, supply and stress benches also run at slow_hot with the coil at 80 % of its Q (`--at coil_q_scale=0.8`), and each prints the scale it ran with. After the runs, `benches/spread.tcl` reads the five supply runs and prints the core current's greatest, least and spread over the corners and codes against the budget of 1.25, and fast_hot's greatest against 4.4 mA. It fails on a missing corner, a garbled or repeated figure or a line of another form. A tune or loop-gain run fails, and so does the bench, when a tank node starts more than 0.1 V from ground (a failed operating point, finding K2 of doc/design_review.rst), or when its common-mode swing is 10 % of the differential swing or more. A tune run also fails when its envelope changes by 2 % or more over its last 20 ns, or when its differential amplitude ends under 0.2 V. The settling window is 20 ns and not the architecture's 0.3 us (K7). The 0.2 V floor is a third of the least amplitude the bench reads at any corner (0.454 V at slow_hot), until the characterisation gives a floor for each corner and code.
 
 A startup run also fails when its envelope changes by 2 % or more over the 0.3 us before `en` falls, when its amplitude there is under 0.2 V or more than 2 % from the settled run's, or when the tank has not fallen under 5 % of that amplitude by the end. A noise run fails when the sources it does not inject hold more than 5 % of the tank's differential noise at 1.82 GHz (`tank_left_out_pct`), or when the period jitter without injection is less than 10 dB under the injected one. A stress run fails when a terminal node of any sg13_lv device is missing from its file.
 
 ## Cross-checks
 
-Each kind of figure that `signoff` does not simulate again is held once against a hand figure or a second simulation, from the `make core-benches` run of 2026-12-23.
+Each kind of figure that `signoff` does not simulate again is held once against a hand figure or a second simulation, from the `make core-benches` run at the commit that holds this document, unless the row names another.
 
 | figure | against | result |
 | --- | --- | --- |
-| `lv_peak_v` at the hot corners | the tail switch's gate-source is `vreg` itself, 1.30 V + 1.2 mV/K x 98 K = 1.4176 V | 1.418 V at slow_hot and fast_hot |
-| `i_core_code0_ma`, `i_core_code31_ma` at tt | the tune bench's mean currents at vtune 0.2 and 1.0 V, a second simulation at other vtune | 3.240 and 3.212 mA inside the tune bench's 3.17 to 3.27 mA |
-| `push_vreg_mhz_v` at tt | the noise bench's static `vreg` step at code 12 | 32.6 MHz/V at code 12, between 28.8 (code 31) and 39.5 MHz/V (code 0) |
-| `t90_warm_us` at tt | pure exponential growth at the loop-gain bench's small-signal rate at code 31 (`growth_low_per_us`, 584 per us), from the seed sqrt(k T / 0.625 pF) = 81 uV to 90 % of 0.883 V | 15.7 ns by hand against 23.5 ns; the rest is the tail switch's turn-on and the slower growth near full swing |
-| `pn_wide_1mhz_dbc` | Leeson's formula with the bench's tank power and loaded Q and a noise factor of 3 dB, the architecture's figure | the noise factor that fits is 2.7 to 3.4 dB at every corner (doc/phase_noise.md) |
-| the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks |
-| `bias0_density_nv` at tt (b0 off) | the thermal noise of the divider's Thevenin resistance and half of one plate resistor, rhigh at 1360 ohm/sq over a width of 0.46 um, at 27 C: 4 k T (296 kohm + 59.1 kohm / 2) gives 73.4 nV/rtHz | 76.1 nV/rtHz in the noise run of commit 01e6baa, 0.3 dB over the hand figure, which counts thermal noise alone |
+| `lv_peak_v` at the hot corners | the bypass inverter's PMOS has its gate at 0 V and its drain at `vreg`, 1.30 V + 1.2 mV/K x 98 K = 1.4176 V | 1.418 V at slow_hot and fast_hot |
+| `i_core_code0_ma`, `i_core_code31_ma` at tt | the tune bench's mean currents at vtune 0.2 and 1.0 V, a second simulation at other vtune | 3.937 and 3.934 mA inside the tune bench's 3.929 to 3.947 mA |
+| `i_settled_code31_ma` at tt | the supply bench's current at code 31, a second simulation from the operating point | 3.937 mA in both |
+| `i_ramp_peak_ma` at tt | the DC operating point of the core with the bias node on the servo's output, as in the bypass, a second simulation without oscillation: 3.902 mA | 3.943 mA, 1.1 % over, the oscillation's share |
+| `i_core_spread` | the greatest over the least of the five supply runs' printed currents, 4.346 / 3.536 | 1.2291 by hand, 1.2291 printed |
+| `push_vreg_mhz_v` at slow_hot | the noise bench's static `vreg` step at code 10 | 14.69 MHz/V at code 10, between 7.22 (code 31) and 20.83 MHz/V (code 0) |
+| `pn_wide_1mhz_dbc` | Leeson's formula with the bench's tank power and loaded Q and the architecture's noise factor of 3 dB | the noise factor that fits is 8.2 to 12.6 dB, so the wide-band part is 5 to 10 dB over that estimate (design review, N4) |
+| `bias_density_nv` at tt | the filter resistor's thermal noise through the filter, sqrt(4 k T / R) / (2 pi f C) with R = 3.24 Mohm, C = 9.49 pF (seven 30 um MIM units at 1.5 fF/um^2 and their edges), T = 300 K, f = 1 MHz: 1.199 nV/rtHz | 1.278 nV/rtHz, 0.55 dB over, the servo's devices included |
+| `k_vreg_mhz_v`, from the tone | no second method on the second design; on the first design the 20 mV tone of `make noise-method` read 0.92 of the static step, where the two should agree | not checked on this design |
+| the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks, on the first design |
+| `bias0_density_nv` (b0 off) | the thermal noise of the divider's Thevenin resistance and half of one plate resistor, rhigh at 1360 ohm/sq over a width of 0.46 um, at 27 C: 4 k T (296 kohm + 59.1 kohm / 2) gives 73.4 nV/rtHz | 76.1 nV/rtHz in the first design's noise run of commit 01e6baa; the plate network of an off bit is now three resistors (plates and mid-point) |
 
 ## Wall time
 

@@ -91,13 +91,35 @@ The targets are 1.3 at the worst case and 1.1 with the coil at 80 % of its Q. Th
 
 ## Tuning and current
 
-TUNETABLE
+| corner | f_low, GHz | f_high, GHz | least overlap, MHz | K_VCO, MHz/V | least amplitude, V | core current in tune, mA | supply bench current, codes 0 and 31, mA | pushing at vreg, codes 0 and 31, MHz/V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.6334 | 1.9617 | 5.26 | 16.00 to 25.24 | 1.556 | 3.929 to 3.947 | 3.937, 3.934 | 3.78, 4.09 |
+| slow_hot | 1.6048 | 1.9712 | 3.38 | 15.23 to 25.75 | 1.228 | 3.532 to 3.553 | 3.548, 3.536 | 20.83, 7.22 |
+| slow_cold | 1.5832 | 1.9410 | 3.68 | 14.52 to 25.28 | 1.755 | 3.534 to 3.569 | 3.537, 3.564 | -59.84, -6.41 |
+| fast_hot | 1.6962 | 1.9975 | 6.55 | 18.02 to 26.91 | 1.195 | 4.308 to 4.321 | 4.306, 4.319 | 18.50, 7.22 |
+| fast_cold | 1.6490 | 1.9498 | 5.84 | 16.22 to 26.11 | 1.760 | 4.285 to 4.347 | 4.292, 4.346 | -77.95, -23.04 |
+| slow_hot, 80 % Q | | | | | | | 3.552, 3.531 | 21.99, 7.28 |
+
+From `make core-benches` (bench `tune`, all 32 codes at vtune 0.2 and 1.0 V, and bench `supply`, codes 0 and 31 at vtune 0.6 V with `vreg` at its fixture value and 50 mV either side). The amplitude is the differential one, and each current is the mean drawn from the fixture `vreg` over the settled window, the fixture's reference current and the bias network included. Every corner covers 1.70 to 1.94 GHz, but only just: code 0 at slow_cold reaches 1.9410 GHz and code 31 at fast_hot 1.6962 GHz, so layout has no room left at either edge (finding N5). K_VCO stays inside 10 to 45 MHz/V at every corner and code.
+
+Over the five corners the supply bench's current runs from 3.536 mA (slow_hot, code 31) to 4.346 mA (fast_cold, code 31), a spread of 1.229 against the budget of 1.25, printed by `benches/spread.tcl`, with fast_hot at 4.319 mA against 4.4 mA. The spread holds the res corner's 1.22, the replica's copy error of -1.3 to +2.0 % (DC operating points), the main switches' ratio to the replica of +0.2 to +1.3 % and the fixture's slope. The pushing at `vreg` is 3.8 to 20.8 MHz/V at tt and the hot corners and up to 78 MHz/V at the cold ones, where the core runs voltage-limited. The first design read 21 to 56 MHz/V.
+
+The current drawn while the bias node ramps and the start from `en` come from the startup bench:
+
+STARTTABLE
+
+The tail current rises over about 0.5 us as the servo pulls the bias node down from `vreg`, and never passes its settled value by more than the table's peak. t90 is counted from `en` rising, so it holds the ramp. The greatest stress is an off b4 switch's gate-drain voltage at code 0 at the cold corners, and at the hot corners the bypass inverter's gate-drain voltage, which is `vreg` itself.
 
 ## Attempts at the phase-noise row
 
 The row asks for -120 dBc/Hz at 1 MHz from 1.82 GHz at every corner, and the architecture sets the second design's target at slow_hot to -121.5 dBc/Hz before extraction, with the pair's flicker term at or under -130 dBc/Hz.
 
-ATTEMPTS
+| attempt | design | slow_hot | slow_hot, 80 % Q | other corners | pair flicker at slow_hot | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| first | rppd tail under one enable switch, gate divider at 0.06 of `vreg`, 680 um / 0.13 um pair, 12 um coil at Q 12, C1 1.80 pF | -114.58 | -112.32 | -116.44 to -120.91 | -124.00 | `make core-benches` at commit 01e6baa (Phase noise document of that commit) |
+| second | the tail and bias of this document, 640 um / 0.2 um pair, 16 um coil at Q 14.9, C1 0.76 pF, series bank switches | -117.31 | -117.12 | -115.92 to -117.75 | -126.20 | `make core-benches` at the commit that holds this document |
+
+A second reading of the first design's slow_hot figure, three long records and a Welch spectrum of the zero-crossing phase, agreed within 1.3 dB. The second design gains 2.7 dB at slow_hot, from 3.7 times the tank power and a loaded Q of 8.27 against 4.97, but misses the target of -121.5 dBc/Hz by 4.2 dB and the pair's flicker target by 3.8 dB, and it loses 3 to 4 dB at the cold corners, where it runs voltage-limited. The Phase noise document (section "Analysis") gives the terms and the next change proposed for a third attempt: an amplitude loop, a filtered gate node and a larger pair. The row stays pending with these figures.
 
 ## Commands
 

@@ -47,56 +47,66 @@ The run names are the folders of `make -j8 noise-method` on 2026-12-23 under bui
 
 ## The core's phase noise
 
-From the noise runs of `make core-benches` at commit 01e6baa on 2026-12-23 (targets `build/core/noise.CORNER.out` and `build/core/noise.q80.out`, one run a corner and one at slow_hot with the coil at 80 % of its Q). The wide-band part and the `vreg`, gate, pair and tail terms are the same to the printed digit as in the run of 2026-12-23 before the enable switch and the plate bias were counted. Levels are in dBc/Hz at 1 MHz, normalised to 1.82 GHz.
+From the noise runs of `make core-benches` on the second core design (targets `build/core/noise.CORNER.out` and `build/core/noise.q80.out`, one run a corner and one at slow_hot with the coil at 80 % of its Q), at the commit that holds this document. Levels are in dBc/Hz at 1 MHz, normalised to 1.82 GHz. The plate bias column is the power sum of the five bits' printed terms.
 
-| corner | code, vtune | f0, GHz | wide-band | `vreg` | gate node | pair flicker | tail flicker | enable switch | plate bias, five bits | low-offset sum | total | 40 kHz estimate |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 12, 0.608 V | 1.82314 | -119.57 | -133.68 | -139.49 | -125.61 | -149.84 | -154.94 | -139.71 | -124.67 | -118.40 | -82.95 |
-| slow_hot | 10, 0.684 V | 1.82261 | -115.20 | -134.38 | -138.14 | -124.00 | -150.10 | -153.38 | -138.03 | -123.31 | -114.58 | -80.86 |
-| slow_cold | 9, 0.691 V | 1.82324 | -120.41 | -134.58 | -138.51 | -126.54 | -153.30 | -157.92 | -139.46 | -125.49 | -119.24 | -83.86 |
-| fast_hot | 18, 0.576 V | 1.82235 | -118.13 | -129.43 | -131.09 | -122.77 | -144.06 | -147.75 | -141.59 | -121.35 | -116.44 | -80.26 |
-| fast_cold | 16, 0.642 V | 1.82270 | -124.23 | -129.11 | -138.82 | -125.39 | -146.54 | -151.86 | -142.71 | -123.63 | -120.91 | -83.11 |
-| slow_hot, 80 % Q | 10, 0.437 V | 1.82211 | -112.77 | -133.58 | -139.88 | -122.95 | -148.80 | -152.40 | -137.99 | -122.38 | -112.32 | -79.46 |
-
-The plate bias column is the power sum of the five bits' terms (`pn_bias0_1mhz_dbc` to `pn_bias4_1mhz_dbc`), added from the printed terms. The row is -120 dBc/Hz at every corner. The core meets it at fast_cold only, and misses it by 5.4 dB at slow_hot and by 7.7 dB at slow_hot with the coil at 80 % Q. The Design review carries the shortfall as an open finding (section "Findings from the core at schematic level"). The 40 kHz estimate misses the stretch row's -100 dBc/Hz everywhere, set by the pair's flicker. The enable switch and the plate bias add 0.01 to 0.04 dB to the total.
-
-The plate bias of each bit, from the same runs. The bits that the code sets, whose switches are on, are in italics.
-
-| corner, code | term, dBc/Hz, b0 to b4 | K_s, MHz/V, b0 to b4 | density at the plates, nV/rtHz, b0 to b4 | enable switch K_s, MHz/mA | its density, pA/rtHz |
-| --- | --- | --- | --- | --- | --- |
-| tt, 12 | -157.80, -152.47, *-154.30*, *-152.86*, -140.43 | 0.240, 0.452, *1.164*, *1.373*, 3.799 | 76.1, 74.6, *23.5*, *23.5*, 35.5 | 0.271 | 93.8 |
-| slow_hot, 10 | -156.34, *-154.83*, -146.34, *-147.36*, -139.58 | 0.248, *0.950*, 0.860, *2.247*, 3.768 | 87.2, *27.0*, 79.3, *27.0*, 39.4 | 0.287 | 105.9 |
-| slow_cold, 9 | *-164.73*, -151.97, -147.40, *-151.76*, -140.88 | *0.331*, 0.469, 0.909, *1.474*, 4.009 | *24.8*, 76.0, 66.5, *24.8*, 31.9 | 0.266 | 67.8 |
-| fast_hot, 18 | -158.94, *-163.59*, -148.06, -143.74, *-150.11* | 0.234, *0.444*, 0.839, 1.637, *2.095* | 68.5, *21.1*, 66.7, 56.2, *21.1* | 0.416 | 139.5 |
-| fast_cold, 16 | -159.54, -153.87, -148.38, -145.05, *-155.79* | 0.237, 0.462, 0.907, 1.764, *1.191* | 62.9, 62.1, 59.5, 44.9, *19.3* | 0.407 | 88.9 |
-| slow_hot, 80 % Q, 10 | -156.56, *-153.46*, -146.63, *-145.88*, -139.81 | 0.241, *1.112*, 0.831, *2.664*, 3.670 | 87.2, *27.0*, 79.3, *27.0*, 39.4 | 0.321 | 105.8 |
-
-The plates of an off bit among b0 to b2 carry the divider's noise, 59 to 87 nV/rtHz, and those of an on bit 19 to 27 nV/rtHz, from the pull-down and the plate resistors. An off b3 or b4 reads lower at 1 MHz (32 to 56 nV/rtHz), because its bias node also carries the C_off plates, which filter it. At 40 kHz the off b4 reads 89 nV/rtHz at slow_hot (`bias4_density_40k` of that run's sizing). B4's plate bias gives the largest of these terms wherever b4 is off, with K_s of 3.7 to 4.0 MHz/V.
+| corner | code, vtune | f0, GHz | total | wide-band | low-offset sum | vreg | gate | pair | tail | switch | bias | replica | plate bias, five bits | 40 kHz estimate |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 11, 0.5287 V | 1.82018 | -117.66 | -121.36 | -120.07 | -147.95 | -121.03 | -131.81 | -158.28 | -130.55 | -137.91 | -156.31 | -136.36 | -74.39 |
+| slow_hot | 10, 0.3743 V | 1.82065 | -117.31 | -119.80 | -120.91 | -145.49 | -122.76 | -126.20 | -172.63 | -141.36 | -148.63 | -166.78 | -135.25 | -80.94 |
+| slow_cold | 8, 0.5088 V | 1.81939 | -117.75 | -123.77 | -119.00 | -129.86 | -119.78 | -137.89 | -159.83 | -132.48 | -145.32 | -164.96 | -135.41 | -81.73 |
+| fast_hot | 17, 0.7876 V | 1.82107 | -115.92 | -117.40 | -121.31 | -146.12 | -122.92 | -127.30 | -172.85 | -138.42 | -143.05 | -160.08 | -136.58 | -77.40 |
+| fast_cold | 11, 0.4679 V | 1.81811 | -116.63 | -122.04 | -118.10 | -128.38 | -118.73 | -143.25 | -166.56 | -134.01 | -147.03 | -165.32 | -137.68 | -82.23 |
+| slow_hot, 80 % Q | 11, 0.4537 V | 1.82115 | -117.12 | -118.95 | -121.75 | -142.35 | -125.45 | -124.60 | -167.43 | -145.85 | -152.35 | -170.50 | -135.79 | -81.06 |
 
 The figures behind them, from the same runs:
 
-| corner | differential amplitude, V | tank R_p, ohm | loaded Q | tank power, mW | K_s vreg, MHz/V | K_s gate, MHz/V | K_s pair, MHz/mA | K_s tail, MHz/mA | gate density, nV/rtHz | pair flicker, pA/rtHz | numerical floor, dB | tank noise left out, % |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.801 | 878 | 5.86 | 0.366 | 32.6 | 20.3 | 8.49 | 12.0 | 7.40 | 61.9 | -43.0 | 0.93 |
-| slow_hot | 0.584 | 752 | 4.97 | 0.227 | 30.1 | 19.5 | 9.58 | 11.3 | 9.01 | 66.0 | -50.1 | 0.85 |
-| slow_cold | 0.735 | 1051 | 7.01 | 0.257 | 29.4 | 24.7 | 9.41 | 11.0 | 6.81 | 50.1 | -46.5 | 0.78 |
-| fast_hot | 0.872 | 732 | 4.92 | 0.519 | 53.1 | -48.4 | 9.40 | 16.8 | 8.17 | 77.4 | -46.4 | 1.08 |
-| fast_cold | 1.153 | 1028 | 6.93 | 0.647 | 55.1 | -26.3 | 9.05 | 17.0 | 6.17 | 59.5 | -38.1 | 1.15 |
-| slow_hot, 80 % Q | 0.441 | 652 | 4.28 | 0.149 | 32.9 | 15.9 | 10.8 | 13.1 | 9.01 | 66.0 | -56.8 | 0.85 |
+| figure | tt | slow_hot | slow_cold | fast_hot | fast_cold | slow_hot, 80 % Q |
+| --- | --- | --- | --- | --- | --- | --- |
+| differential amplitude, V | 1.7395 | 1.4595 | 1.9416 | 1.3281 | 1.9026 | 1.3024 |
+| tank R_p, ohm | 1676.8 | 1268.6 | 2068.7 | 1267.5 | 2123.7 | 1055.6 |
+| loaded Q | 10.84 | 8.27 | 13.37 | 8.27 | 13.53 | 6.87 |
+| tank power, mW | 0.9023 | 0.8396 | 0.9112 | 0.6958 | 0.8522 | 0.8034 |
+| K_s vreg at 1 MHz, MHz/V | 6.290 | 8.350 | 50.458 | 7.773 | 59.788 | 11.994 |
+| K_s vreg static, MHz/V | 5.647 | 14.686 | -39.094 | 10.692 | -55.644 | 14.703 |
+| K_s gate, MHz/V | 169.770 | 114.190 | 213.117 | 123.784 | 265.095 | 83.877 |
+| K_s pair, MHz/mA | 4.8449 | 9.6739 | 2.5373 | 7.7832 | 1.2659 | 11.6326 |
+| K_s switch, MHz/mA | -3.3443 | -0.9854 | -2.8375 | -1.2797 | -2.2360 | 0.5875 |
+| K_s bias node, MHz/V | 140.788 | 37.843 | 93.286 | 43.609 | 47.412 | -24.655 |
+| reference step, MHz/% | -0.4174 | -0.1152 | -0.2628 | -0.1356 | -0.1377 | 0.0752 |
+| gate density, nV/rtHz | 7.399 | 9.012 | 6.805 | 8.166 | 6.169 | 9.012 |
+| bias node density, nV/rtHz | 1.278 | 1.384 | 0.821 | 2.284 | 1.326 | 1.384 |
+| reference at the bias node, nV/rtHz | 0.154 | 0.171 | 0.086 | 0.322 | 0.161 | 0.171 |
+| pair flicker, pA/rtHz | 53.017 | 50.662 | 50.216 | 55.448 | 54.305 | 50.662 |
+| switch flicker, pA/rtHz | 88.760 | 86.847 | 83.716 | 93.740 | 89.079 | 86.847 |
+| numerical floor, dB | -31.7 | -39.3 | -17.4 | -32.2 | -15.0 | -46.2 |
+| tank noise left out, % | 0.25 | 0.37 | 0.30 | 0.47 | 0.26 | 0.27 |
 
-R_p and the loaded Q come from the passive tank's admittance at the same code and vtune with the tail switch open, and the tank power is the amplitude squared over 2 R_p. The gate node's sensitivity changes sign at the fast corners, which the squared term does not see.
+R_p and the loaded Q come from the passive tank's admittance at the same code and vtune with the tail open, and the tank power is the amplitude squared over 2 R_p. The tone's reading is a magnitude, so the 1 MHz sensitivity to `vreg` carries no sign, and the squared term does not need one. The bias node reads 2.28 nV/rtHz at fast_hot against its budget of 3.5 nV/rtHz (design review, D2), and its sensitivity there is 43.6 MHz/V.
 
 ## Analysis
 
-Leeson's formula with the bench's own tank power and loaded Q, L = 10 log[(2 k T / P_s) (f0 / (2 Q_L df))^2] + F, gives the wide-band part with a noise factor F of 3.05 dB at tt, 2.69 at slow_hot, 3.34 at slow_cold, 3.27 at fast_hot, 3.42 at fast_cold and 2.0 at slow_hot with the coil at 80 % Q (computed from the table above, not printed by the bench). That agrees with the 3 dB that the architecture's probe gave, so the injected noise is of the expected size, and the shortfall lies in P_s and Q_L. The architecture's estimate took about 0.4 mW and a Q of 10, where the core has 0.23 mW and a loaded Q of 4.97 at slow_hot. The coil's own Q at its ports is about 10 at 27 C (Core design, section "Loop gain"), and the bank, the varactor, the pair's junctions and the coil's heating take the tank down to 5 to 7.
+The row is -120 dBc/Hz at every corner, and the second design's target at slow_hot is -121.5 dBc/Hz with the pair's flicker term at or under -130 dBc/Hz. The second design reads -117.31 dBc/Hz at slow_hot, 2.7 dB better than the first design's -114.6, and misses the target by 4.2 dB. Its pair flicker term at slow_hot is -126.2 dBc/Hz, 3.8 dB over its target. Every corner misses the row, by 2.2 to 4.1 dB, and fast_cold, which met the row in the first design at -120.9, now reads -116.6.
 
-To meet the row at slow_hot, the wide-band part has to come down by about 7 dB while the low-offset sum stays at -123.3 dBc/Hz. Doubling the loaded Q gives 6 dB and the tank power the rest, and the tank power at slow_hot is tied to the current spread over the corners (Core design, section "Still open"). The pair's flicker term is the largest low-offset one at every corner, 1.2 to 8.8 dB under the wide-band part, and it sets the 40 kHz estimate. A larger gate area lowers it.
+Three things set these figures.
+
+- The tank power rose from 0.23 to 0.84 mW at slow_hot and the loaded Q from 4.97 to 8.27, as the architecture planned, but the wide-band part improved by only 4.6 dB there. Leeson's formula with each run's own tank power and loaded Q, L = 10 log[(2 k T / P_s) (f0 / (2 Q_L df))^2] + F, gives a noise factor F of 10.5 dB at tt, 8.2 at slow_hot, 11.1 at slow_cold, 9.8 at fast_hot and 12.6 at fast_cold (computed from the tables above, not printed by the bench), against about 3 dB in the first design. The core now runs voltage-limited at every corner but the hot ones. At tt the pair's source swings from 0.19 to 0.91 V while its drain reaches 0.90 V, so the pair enters triode at the top of each cycle, and at the cold corners the tail switches' source-drain voltage falls to about 0.05 V at the swing's peak, so they leave saturation too (60 ns runs at codes 8 to 12, outside the benches). These runs do not separate the noise that this adds from the tail devices' noise mixed down from 2 f0.
+- The gate node is the largest low-offset term at every corner. Its sensitivity is 114 to 265 MHz/V against 16 to 48 MHz/V in the first design, because with a current-defined tail a gate shift moves both sources and so the junctions and the triode interval, and no longer trades against a change of current. A small-signal AC run at tt reads 86 MHz/V from the tank's resonance alone, and the rest comes with the swing. With the divider's 6.2 to 9.0 nV/rtHz the term is -118.7 to -122.9 dBc/Hz.
+- With the coil at 80 % of its Q the slow_hot total reads -117.12 dBc/Hz, 0.2 dB better than at the nominal Q. Its wide-band part is 0.9 dB worse, but its swing of 1.30 V against 1.46 V lowers the gate node's sensitivity from 114 to 84 MHz/V, and the bench's code moves from 10 to 11.
+- At the cold corners the large swing also makes `vreg` count: 50 to 60 MHz/V at 1 MHz there against 6 to 8 MHz/V at the other corners, and -128.4 dBc/Hz at fast_cold.
+
+The bias node, the reference, the tail arrays and the tail switches are all under -130 dBc/Hz at every corner, so the replica and its filter do what D1 to D3 asked of them. The switches' flicker term is -130.6 dBc/Hz at tt, where its sensitivity is greatest.
+
+The next change proposed, the third attempt:
+
+- hold the amplitude at about 0.75 V per side at every corner with an amplitude loop that lowers the bias node's current when the swing passes it, which keeps the pair and the switches in saturation and should bring the noise factor back towards the first design's 3 dB, and lowers the gate node's and `vreg`'s sensitivities with it;
+- filter the gate node: the divider at about 330 kohm Thevenin behind seven 30 um MIM units, joined to the gate through 1 kohm, so that the gate keeps a resistive 1 kohm to the common mode at 3.2 GHz. A 60 ns transient at fast_cold and slow_hot, code 0, read the same differential amplitude within 1 % and the same common-mode swing as the present divider, which is no proof against the even mode, and its noise was not read;
+- a larger pair gate area for the flicker term, about 2.5 times for the 3.8 dB, which the capacitance table can take only with a smaller C2 elsewhere.
 
 ## Limits of the method
 
 - The sizing lumps each device's generators into a drain-source current at 1.82 GHz. The static check bounds the error that this brings for a biased pair device.
 - The pair's channel noise follows |i_d(t)|, which holds for a density proportional to the current. A density that follows gm would weigh the conduction peak differently.
-- The enable switch and the plate bias are counted at low offset only. The tail node's noise also has a route through 2 f0, where the pair's switching mixes it to the carrier's sidebands. The tail resistors' thermal noise is injected, so their part of that route is in the jitter, but the enable switch's is not. The bench's own sensitivities put that share low: a current at the tail node moves the frequency by 0.27 to 0.42 MHz/mA against 11 to 17 MHz/mA for one at a tail resistor, so about 2.5 % of the switch's noise current reaches the sources. This is an estimate from the printed sensitivities, and no run has read the 2 f0 route.
+- The tail arrays' and the tail switches' thermal and channel noise are injected, so their route through 2 f0 is in the jitter. Their flicker, the bias node, the reference and the plate bias are counted at low offset only.
 - A bit's plate resistors are weighted with the sensitivity of their whole bias node. For b3 and b4 that node also moves the C_off plates, so the plate resistors' share is an upper bound where the bank and C_off plates move the frequency the same way, which the runs do not separate. The plates' density is read at their mean, so noise that moves the two plates apart is not counted.
-- The static steps give the sensitivity at DC, and each term takes its density at 1 MHz. Only `vreg` has a second reading of its sensitivity at 1 MHz, from the tone.
-- `vreg` is a fixture with the regulator's budget of 9 nV/rtHz, and the gate node's density is that of the divider alone.
+- The static steps give the sensitivity at DC, and each term takes its density at 1 MHz. Only `vreg` takes its sensitivity at 1 MHz, from the tone.
+- `vreg` is a fixture with the regulator's budget of 9 nV/rtHz, the reference is a fixture whose only noise is its resistor's, and the gate node's density is that of the divider alone.
