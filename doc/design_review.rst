@@ -42,7 +42,7 @@ This table holds the findings of the design review of the architecture and of th
      - serious
      - In CI, L(1 MHz) is read from the period jitter of 500 to 2000 cycles, with the noise sources sampled at 10 to 20 ps and switched on after settling. The Welch spectrum and the Leeson fit run outside CI, and each bench states its time per corner so that the CI run ends within 60 minutes on 2 cores.
      - The measured wall time of each bench per corner, and the CI run time.
-     - Covered. The bench reads L(1 MHz) from about 1090 periods with 17 sources sampled at 20 ps and switched on at 30 ns, in 172 to 181 s a corner against 270 s (doc/benches.md). The Welch spectrum and the Leeson fit run in ``make noise-method`` only. The re-summed CI budget is about 46 minutes on two cores as built, and about 74 once the startup bench's runs from off are added (K13).
+     - Covered on the first design. The bench reads L(1 MHz) from about 1090 periods with 17 sources sampled at 20 ps and switched on at 30 ns, in 172 to 181 s a corner against 270 s on the first design. The Welch spectrum and the Leeson fit run in ``make noise-method`` only. On the second design the bench takes 1426 to 1526 s a corner, and the re-summed CI budget is about 283 minutes on two cores as built (doc/benches.md, N9), so the budget is open again.
    * - R6
      - The startup bench passed an oscillator that never starts, because an envelope near zero at 2.5 us reaches 90 % of itself at once, so the ``core_pmos_shrunk`` fault would not be caught. It also missed an even mode started by a common-mode kick from ``en``, and a slow regulator flattered t90 (1.75 us reported against 2.30 us true).
      - serious
@@ -214,7 +214,7 @@ One more reader checked the fixes for S1 to S4 by reading and arithmetic. Its fi
      - The bench budget summed to 14 minutes a corner, not 13, and the mode sequence, the settled-amplitude run and the sensitivity runs added more, for at least 133 core-minutes before the layout checks.
      - ``vreg_max_v`` and ``vreg_min_v`` are read from the startup runs from off, the restart runs in a regulator deck, and the table is re-summed.
      - doc/benches.md and the CI run time.
-     - Re-summed from measured times in doc/benches.md: 92 core-minutes as built, about 149 with the startup bench's runs from off (K13). The regulator's part waits for the regulator.
+     - Re-summed from measured times in doc/benches.md: 92 core-minutes as built on the first design, and 565.5 on the second (712.9 with the startup bench's runs from off), far over the budget (N9). The regulator's part waits for the regulator.
    * - C4
      - Neither a bleeder nor a clamp holds ``vreg`` at the load release when ``en`` falls, and the ``en`` step at fast_cold dips ``vreg`` to about 1.07 V with nothing reading it.
      - The tail switch's gate ramps over a few hundred nanoseconds, and the dip is printed as ``vreg_min_v``.
@@ -329,7 +329,7 @@ These came from the core's schematic benches (doc/core_design.md). Severity is s
      - Open. Raising it means less fixed capacitance, which the pair and C_s need for the loop gain (K6).
      - The tune bench at tt.
    * - K9
-     - The tune bench takes about 4.3 minutes a corner on one core against the 2 minutes of the architecture's budget, so the re-summed CI budget reaches about 66 minutes on two cores.
+     - The tune bench takes about 4.3 minutes a corner on one core against the 2 minutes of the architecture's budget, so the re-summed CI budget reaches about 66 minutes on two cores. On the second design it takes 10.4 to 11.3 minutes (N9).
      - moderate
      - Open. The bench does not run in CI yet, because its rows are about hamor_vco.
      - doc/benches.md.
@@ -349,7 +349,7 @@ These came from the core's schematic benches (doc/core_design.md). Severity is s
      - Open. R19's case at fast_hot with ``vreg`` at its three-sigma high is run once the regulator exists, and the tail switch's gate can be driven from a level above ground if it fails.
      - The stress bench's ``lv_peak_v`` at every corner, and the ``lv_stress`` row.
    * - K13
-     - The startup bench's two runs of 2.5 us from off, which wait for the regulator, would take about 340 s a corner at the 0.068 s per ns of the core's start runs, which with the start from ``en`` puts the bench near 440 s against its 180 s.
+     - The startup bench's two runs of 2.5 us from off, which wait for the regulator, would take about 340 s a corner at the 0.068 s per ns of the core's start runs, which with the start from ``en`` puts the bench near 440 s against its 180 s. On the second design the start runs take about 0.18 s per ns and the start from ``en`` alone about 30 minutes a corner (N9).
      - moderate
      - Open. A short form, such as a larger step once the envelope has settled, or a start from off that the regulator's remedies bring well under 2.5 us.
      - doc/benches.md.
@@ -427,9 +427,9 @@ The five cases of the architecture's design review (section "Review of the secon
    * - D1
      - The core current copies the relative noise of I_ref / N, so the bias filter needs a pole under 57 kHz, and a filter node starting at 0 V let fast_hot draw 8.0 mA for microseconds.
      - serious
-     - The filter (3.24 Mohm and about 9.6 pF, a pole near 5 kHz at tt) has a transmission-gate bypass closed by ``byp``. While it is closed the servo pre-charges the node and ramps it down from ``vreg`` at its sink current, about 1 V/us, so the tail current rises over about 0.5 us. ``byp`` is a fixture pulse of 1.5 us from ``en`` until the regulator exists.
+     - The filter (3.24 Mohm and about 9.6 pF, a pole near 5 kHz at tt) has a transmission-gate bypass closed by ``byp``. While it is closed the servo pre-charges the node and ramps it down from ``vreg`` at its sink current, 0.7 to 1.0 V/us, so the tail current reaches 10 % of its settled value 0.2 to 0.8 us after ``en`` and 90 % 1.1 to 1.9 us after it. ``byp`` is a fixture pulse of 3 us from ``en`` until the regulator exists (N7).
      - The startup bench, its greatest 10 ns mean of the current while ``en`` is high (``i_ramp_peak_ma``), and tests ``startup-figures``, ``startup-current-*``.
-     - XD1
+     - Covered at schematic level. The greatest 10 ns mean of the current while ``en`` is high is 4.380 mA (fast_cold) and 4.358 mA at fast_hot against 4.4, at most 0.01 mA over each run's settled current, so the ramp has no overshoot; the start from ``en`` takes 0.82 to 1.69 us, and 1.86 us at slow_hot with the coil at 80 % Q (doc/core_design.md, finding N7).
    * - D2
      - The bias node's sensitivity is 1 / (R + 1 / gm), 106 to 129 MHz/V at fast_hot, so the inherited 9 nV/rtHz would cost -121.7 to -123.4 dBc/Hz.
      - serious
@@ -509,3 +509,8 @@ These came from building the second design and from its benches. Severity follow
      - serious
      - Open. The amplitude loop proposed for the third attempt (N4) lowers the swing; a plate bias nearer 0.5 V would lower it too, inside the forward-bias limit of the off plate.
      - The stress bench at every corner, codes 0 and 31; the ``lv_stress`` row.
+   * - N9
+     - The second design's benches take 2.3 to 2.8 times the first design's time, and the noise bench 8.7 times with its new step runs: in ``make -k -j8 core-benches`` at the commit that holds this table, tune 627 to 678 s a corner, noise 1426 to 1526 s and startup 1662 to 1849 s (5 us starts at a 5 ps step), against budgets of 120, 270 and 180 s. The tt and fast_cold startups reached ``signoff``'s 30-minute time-out with eight runs on eight cores. The re-summed CI budget is 565.5 core-minutes as built, about 283 minutes on two cores.
+     - serious
+     - The startup bench sets 60 minutes in ``signoff/hamor.toml``. Open: short forms of the tune, noise and startup benches before the block's benches run in CI; a faster servo (N7) would shorten the starts.
+     - doc/benches.md, sections "Wall time" and "CI budget".

@@ -245,6 +245,16 @@ test startup-current-outside {current plateaus just outside en's window} -body {
     }] {i_ramp_peak_code31_ma 4.000 0.0005 i_ramp_peak_code0_ma 3.000 0.0005 i_settled_code0_ma 3.000 0.0005}
 } -result {}
 
+# samples run every 1.25 ns, and each window closes at the first sample whose summed span reaches
+# 10 ns, which the rounding of the sums puts at 10 or 11.25 ns. A plateau of 8 mA on the samples
+# from 20 to 35 ns holds a whole window either way, so the peak is 8 mA; windows of 20 ns would
+# mix it with the 4 mA before it: a copy of the post with 20 ns windows read 6.125 mA here.
+test startup-current-window {a plateau of 8 mA that holds one 10 ns window} -body {
+    startup_figures [startup_variant current_window {
+        start-31 {-frequency 2e8 -sigma 2e7 -plateau 0.8 -stop 0.02 -currents {19e-9 36e-9 8e-3}}
+    }] {i_ramp_peak_code31_ma 8.000 0.0005}
+} -result {}
+
 test startup-dead {a start that never grows from 10 uV} -body {
     startup_failure [startup_variant dead {start-31 {-frequency 2e8 -seed 1e-5 -sigma 0}}]
 } -match glob -result {1 0 {code 31, start-31.txt: amplitude_floor: amplitude 1*e-*5 is below the floor of 0.2}}

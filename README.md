@@ -36,11 +36,12 @@ loop-gain, capacitance, noise, startup, supply and stress benches in `benches/`
 `make` builds every signed-off cell's GDS from source into `build/gds/` and
 prints a table of the cells with their size and area.
 
-`make -j15 core-benches` runs the core's benches at the five corners with `signoff
+`make -j8 core-benches` runs the core's benches at the five corners with `signoff
 sim ... --schematic`, and the noise, startup, supply and stress benches again at
 slow_hot with the coil at 80 % of its Q, each run in its own folder under
 `build/core/`, and prints their figures with each run's CPU time beside it
-(doc/benches.md).
+(doc/benches.md). On eight cores it takes well over an hour at the second core
+design, and each startup run about half an hour.
 
 `make -j8 noise-method` runs the phase-noise method's checks at tt, outside CI,
 into `build/noise_method/`, and prints their figures (doc/phase_noise.md). Its

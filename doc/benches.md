@@ -8,7 +8,7 @@ Each bench is an ngspice deck in `benches/` with its post-processing in Tcl besi
 | loop_gain | 20 runs of 25 ns, 4 ps maximum step, and 2 AC runs | codes 0, 7, 15, 23 and 31, the pair on and off, the coil at 100 % and 80 % of its Q, from a 2 aC kick; at code 31 the pole also from the differential admittance, which must give a loop gain within 10 % of the growth's excess over 1 | loop_gain_high, loop_gain_low and loop_gain_min, each also at 80 % Q, with the rates behind them, and loop_gain_low_ac |
 | capacitance | two operating points and their AC runs | the per-side capacitance of every element at codes 0 and 31 | c0_* and c31_* |
 | noise | 7 search runs of 28 ns, `.op`, `.noise` and AC sizing, one tank AC sweep, one run of 0.63 us with 19 injected sources, 25 step runs of 45 to 72 ns, one run of 3.3 us with a 5 mV tone at 1 MHz on `vreg` | the code and vtune nearest 1.82 GHz, the wide-band part from the period jitter of about 1090 periods and the low-offset part from the sensitivity of each of twelve sources, among them the tail switches, the bias node, the reference and each bit's plate bias, with `vreg`'s sensitivity from the tone (doc/phase_noise.md) | pn_1mhz_dbc, pn_40khz_dbc, the two parts and each low-offset term, the sensitivities and densities behind them |
-| startup | per code (31 and 0), one start of 3 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` and `byp` rise at 10 ns, `byp` falls at 1.51 us and `en` at 2.5 us; t90 against the settled run's amplitude; the current from `vreg` as its mean over 10 ns windows while `en` is high | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max, i_ramp_peak_ma and its two codes, i_settled_code31_ma, i_settled_code0_ma |
+| startup | per code (31 and 0), one start of 5 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` and `byp` rise at 10 ns, `byp` falls at 3.01 us and `en` at 4.5 us; t90 against the settled run's amplitude; the current from `vreg` as its mean over 10 ns windows while `en` is high | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max, i_ramp_peak_ma and its two codes, i_settled_code31_ma, i_settled_code0_ma |
 | supply | codes 0 and 31 at vtune 0.6 V, `vreg` at its fixture value and 50 mV either side, 40 ns each | the mean current drawn from the fixture after 12 ns, and the pushing at `vreg` as the least-squares slope of the frequency | i_core_max_ma, i_core_code0_ma, i_core_code31_ma, push_vreg_mhz_v and its two codes |
 | stress | codes 0 and 31 at vtune 0.2 and 1.0 V, 40 ns each | every sg13_lv device that the core's netlist holds, its terminal voltages from 12 ns on | lv_peak_v, lv_peak_switch_v (bank and C_off switches), lv_junction_v (drain and source junctions, apart) |
 
@@ -36,21 +36,21 @@ Each kind of figure that `signoff` does not simulate again is held once against 
 
 ## Wall time
 
-Measured in `make -j3 core-benches` on 2026-12-23, as the user time of each run's `signoff sim` (ngspice and the post), which the target writes beside each run's figures. The machine ran five of the noise method's long records beside it.
+Measured in `make -k -j8 core-benches` at the commit that holds this document (the second core design), on 2026-12-23 and 24, as the user time of each run's `signoff sim` (ngspice and the post), which the target writes beside each run's figures. Eight runs shared the machine's eight cores for most of the run. Two startup runs (tt and fast_cold) reached `signoff`'s 30-minute time-out under that load; the startup bench now sets 60 minutes in `signoff/hamor.toml`, and the same target ran the tt and fast_cold startups again with fewer runs beside them (fast_cold nearly alone, at 1849 s, so the load moves these times little).
 
 | bench | tt | slow_hot | slow_cold | fast_hot | fast_cold | slow_hot, 80 % Q | budget per corner |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tune | 234 s | 234 s | 236 s | 231 s | 233 s | | 120 s |
-| noise | 173 s | 173 s | 175 s | 180 s | 181 s | 172 s | 270 s |
-| startup | 100 s | 97 s | 100 s | 99 s | 99 s | 95 s | 180 s |
-| supply | 23 s | 22 s | 23 s | 24 s | 24 s | 23 s | 90 s |
-| stress | 21 s | 20 s | 21 s | 21 s | 22 s | 21 s | 120 s with drift |
-| loop_gain | 36 s | 35 s | 37 s | 36 s | 38 s | | none in the first budget |
-| capacitance | 1.9 s | 1.8 s | 1.7 s | 1.7 s | 1.8 s | | none in the first budget |
+| tune | 648 s | 627 s | 674 s | 678 s | 659 s | | 120 s |
+| noise | 1513 s | 1477 s | 1523 s | 1439 s | 1526 s | 1426 s | 270 s |
+| startup | 1800 s | 1733 s | 1838 s | 1799 s | 1849 s | 1662 s | 180 s |
+| supply | 53 s | 54 s | 64 s | 69 s | 66 s | 62 s | 90 s |
+| stress | 56 s | 47 s | 51 s | 50 s | 55 s | 51 s | 120 s with drift |
+| loop_gain | 107 s | 101 s | 112 s | 94 s | 98 s | | none in the first budget |
+| capacitance | 5.3 s | 3.5 s | 3.9 s | 3.3 s | 5.2 s | | none in the first budget |
 
-The noise bench has since gained the enable switch's and the plate bias's 12 step runs. Two noise runs at once at tt and slow_hot took 225 and 229 s before that change (commit 0f3c23e) and 332 and 344 s after it (commit 01e6baa), on the same machine, so the step runs add about 110 s a corner. The 332 and 344 s are over the bench's 270 s budget. The same deck read 173 s in the table's run and 225 s in the later one, so the machine's load moves these times by a third, and the other rows of the table were not measured again.
+The table was made from the targets' time files by a reading aid outside the repository. The first design's benches took 234 s (tune), 173 s (noise), 100 s (startup, then 3 us starts), 23 s (supply) and 21 s (stress) at tt in `make -j3 core-benches` at commit 01e6baa. The second design's netlist is larger (the replica, servo and filter, ten-unit tail arrays and two switches per bit), which slows every run by 2.3 to 2.8 times, and the noise bench has gained the step runs of the bias node, the reference, the tail switches and the plate biases, so it takes 8.7 times as long. The startup bench's starts are now 5 us long, because the bias node's ramp and the servo's settling (N7) take about 2.5 us at slow_hot, at about 0.18 s per ns. Only supply and stress are inside their budgets (finding N9).
 
-The startup bench holds only the start from `en`. The two runs of 2.5 us from off wait for the regulator; at the 0.068 s per ns that the start runs take, they would add about 340 s a corner for the core alone, over the bench's 180 s. The tune bench is still about twice its budget (K9). None of these benches runs in CI yet, because every row of the specification is about `hamor_vco`.
+The startup bench holds only the start from `en`. The two runs of 2.5 us from off wait for the regulator; at 0.18 s per ns they would add about 880 s a corner for the core alone. None of these benches runs in CI yet, because every row of the specification is about `hamor_vco`.
 
 ## CI budget
 
@@ -58,18 +58,18 @@ Re-summed from the measured times above (the mean over the corners), with the ar
 
 | part | core-minutes |
 | --- | --- |
-| tune, five corners at 3.9 minutes | 19.5 |
-| noise, five corners at 4.7 minutes (the 2.9 minutes of the table and about 110 s of step runs) | 23.8 |
-| startup from `en`, five corners at 1.6 minutes | 8.2 |
-| supply, five corners at 0.39 minutes | 1.9 |
-| stress, five corners at 0.35 minutes | 1.8 |
+| tune, five corners at 11.0 minutes | 54.8 |
+| noise, five corners at 24.9 minutes | 124.6 |
+| startup from `en`, five corners at 30.1 minutes | 150.3 |
+| supply, five corners at 1.02 minutes | 5.1 |
+| stress, five corners at 0.86 minutes | 4.3 |
 | drift, five corners at 1.6 minutes | 8.2 |
 | mc at tt | 8 |
-| fault core_pmos_shrunk, startup at five corners | 8.2 |
-| fault msb_mim_open, tune at five corners | 19.5 |
-| fault pass_shorted, supply at five corners | 1.9 |
-| total as built | 101.1 |
-| startup from off, two runs of 2.5 us, in the rows and in the fault | 56.7 |
-| total with the start from off | 157.8 |
+| fault core_pmos_shrunk, startup at five corners | 150.3 |
+| fault msb_mim_open, tune at five corners | 54.8 |
+| fault pass_shorted, supply at five corners | 5.1 |
+| total as built | 565.5 |
+| startup from off, two runs of 2.5 us, in the rows and in the fault | 147.4 |
+| total with the start from off | 712.9 |
 
-As built that is about 51 minutes on two cores before the build and the layout checks. With the start from off at the core's present speed it is about 79 minutes, over the 60 minutes of the whole CI run. The startup bench's runs from off and the tune bench need short forms before the block's benches run in CI (K9, K13).
+As built that is about 283 minutes on two cores before the build and the layout checks, nearly five times the 60 minutes of the whole CI run; the first design's sum was about 51 minutes. The tune, noise and startup benches need short forms before the block's benches run in CI (K9, K13, N9): the startup bench's 5 us starts at a 5 ps step are the largest part, and a faster servo (N7) would let them shorten.

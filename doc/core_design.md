@@ -19,9 +19,9 @@ Each side's tail is ten rppd units of 2 um by 7.6 um in parallel (about 100 ohm)
 
 A common-gate servo sets the replica's current. Ten more units carry a cascoded copy of `iref` and the output branch of the servo device Mb, and the replica's ten units carry the replica switch and the branch of Ma. Ma and Mb are the replica switch's own size at its own current, and Ma's gate and drain drive Mb's gate, so that the two resistor ends are held equal and the replica switch carries `iref`. The NMOS sinks into Ma and Mb are plain copies of the input, but their drains sit at nearly the same voltage (both a switch's source-gate voltage under the same node), so their copy errors cancel in the difference of the two drops. A first form of this servo, with Ma at a quarter of Mb's width, read copy errors of -6 % at slow_cold and +3.8 % at fast_hot, from the sinks' output conductance (2 % per 100 mV even at L = 8 um) and the narrow-width shift of a 0.75 um device. The core current is 400 times `iref` (200 per side).
 
-The servo's output nb reaches the switches' gates nbf through an rhigh filter of 0.5 um by 1000 um (3.24 Mohm at tt) and seven 30 um MIM units (about 9.6 pF) that return to `vreg`, so that above the filter's pole of about 5 kHz the gates follow `vreg` and its noise does not reach the tail through 1 / R. While `byp` is high a transmission gate shorts the filter, and the node is pre-charged and ramped by the servo itself: when `en` rises the pull-up on nbf lets go, and the sink into nb pulls the filter capacitor down at about 1 V/us until the replica conducts, which is the slew-limited ramp of the tail current. An NMOS alone stopped passing once the node was within a threshold of the bypass level, and the node then crept down at 0.27 V/us. When `en` falls a PMOS of 0.5 um / 1 um pulls nbf to `vreg` over about 300 ns.
+The servo's output nb reaches the switches' gates nbf through an rhigh filter of 0.5 um by 1000 um (3.24 Mohm at tt) and seven 30 um MIM units (about 9.6 pF) that return to `vreg`, so that above the filter's pole of about 5 kHz the gates follow `vreg` and its noise does not reach the tail through 1 / R. While `byp` is high a transmission gate shorts the filter, and the node is pre-charged and ramped by the servo itself: when `en` rises the pull-up on nbf lets go, and the sink into nb pulls the filter capacitor down at 0.7 to 1.0 V/us until the replica conducts, which is the slew-limited ramp of the tail current. An NMOS alone stopped passing once the node was within a threshold of the bypass level, and the node then crept down at 0.27 V/us. When `en` falls a PMOS of 0.5 um / 1 um pulls nbf to `vreg` over about 300 ns.
 
-The reference current comes from a fixture until the regulator exists: 0.1418 V times (1 - 5e-5 (T - 27 C)) across an rppd of 2 um by 116 um, copied onto `iref` from `vreg` by a current-controlled source. The current follows the rppd's corner, as the regulator's reference built from rppd will. Its slope was chosen for the worst corner's phase noise within the spread budget. Slow_hot's current is tied to fast_hot's by the res corner whatever the slope, so the slope only trades the cold corners against the hot ones, and the small negative slope balances the cold corners' lower oscillating current against the hot ones'. `byp` is a fixture pulse that closes with `en` and opens 1.5 us later.
+The reference current comes from a fixture until the regulator exists: 0.1418 V times (1 - 5e-5 (T - 27 C)) across an rppd of 2 um by 116 um, copied onto `iref` from `vreg` by a current-controlled source. The current follows the rppd's corner, as the regulator's reference built from rppd will. Its slope was chosen for the worst corner's phase noise within the spread budget. Slow_hot's current is tied to fast_hot's by the res corner whatever the slope, so the slope only trades the cold corners against the hot ones, and the small negative slope balances the cold corners' lower oscillating current against the hot ones'. `byp` is a fixture pulse that closes with `en` and opens 3 us later (finding N7).
 
 ## Sizing
 
@@ -106,9 +106,20 @@ Over the five corners the supply bench's current runs from 3.536 mA (slow_hot, c
 
 The current drawn while the bias node ramps and the start from `en` come from the startup bench:
 
-STARTTABLE
+| corner | t90 from en, code 31, us | t90 from en, code 0, us | peak 10 ns current while en is high, mA | settled current, codes 31 and 0, mA | settled amplitude, codes 31 and 0, V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.166 | 1.178 | 3.943 | 3.937, 3.933 | 1.556, 1.855 |
+| slow_hot | 1.689 | 1.566 | 3.511 | 3.504, 3.510 | 1.228, 1.594 |
+| slow_cold | 1.485 | 1.437 | 3.548 | 3.542, 3.510 | 1.755, 2.016 |
+| fast_hot | 0.821 | 0.845 | 4.358 | 4.353, 4.341 | 1.195, 1.515 |
+| fast_cold | 0.860 | 0.827 | 4.380 | 4.378, 4.319 | 1.760, 1.977 |
+| slow_hot, 80 % Q | 1.864 | 1.614 | 3.515 | 3.500, 3.513 | 1.026, 1.454 |
 
-The tail current rises over about 0.5 us as the servo pulls the bias node down from `vreg`, and never passes its settled value by more than the table's peak. t90 is counted from `en` rising, so it holds the ramp. The greatest stress is an off b4 switch's gate-drain voltage at code 0 at the cold corners, and at the hot corners the bypass inverter's gate-drain voltage, which is `vreg` itself.
+From `make core-benches` (bench `startup`, codes 31 and 0, one start of 5 us from `en` at each). The bias node falls from `vreg` at 0.71 V/us (slow_hot) to 1.00 V/us (fast_cold) over its first 0.3 us, and the tail current reaches 10 % of its settled value 0.20 us (fast_hot) to 0.81 us (slow_cold) after `en` and 90 % at 1.10 us (fast_hot) to 1.85 us (slow_hot). The node is within 5 mV of its final value from 1.61 us (fast_cold) to 2.57 us (slow_hot). These ramp times were read from the start files of code 31 with 10 ns means, by a reading aid outside the repository, and are not printed by the bench. The current never passes its settled value by more than 0.01 mA, so the ramp has no overshoot, and the greatest 10 ns mean at any corner is 4.380 mA (fast_cold); fast_hot's is 4.358 mA against 4.4. t90 is counted from `en` rising, so it holds the ramp, and it is longest at slow_hot: 1.689 us, and 1.864 us with the coil at 80 % of its Q, longer than the 0.5 us run from `en` that the architecture's bench budget holds (finding N7).
+
+The startup bench's settled currents are read over the 0.3 us before `en` falls, 1.2 to 1.5 us after the bypass opens, and they differ from the supply bench's at the same code (at vtune 0.2 V for code 31 and 1.0 V for code 0, against 0.6 V) by -0.9 % (slow_hot, 3.504 against 3.536 mA) to +0.7 % (fast_cold, 4.378 against 4.346 mA); over the corners they spread by 4.378 / 3.504 = 1.249. A DC operating point of each corner's startup deck at code 31 with `en` high and `byp` low, without oscillation, puts the bias node 0.3 to 2.5 mV from where the start leaves it. While the bypass joins the node to the servo's output, the oscillation most likely moves that output through the switches' gate capacitance, which no run has separated, and at slow_hot the node is still settling when the bypass opens. Once the bypass is open no DC current flows into the switches' gates, so the node should return to the servo's DC value with the filter's time constant of about 31 us, which is the state the supply bench starts from; no run has followed it that long. The budget's spread is the supply bench's.
+
+The greatest stress is an off b4 switch's gate-drain voltage at code 0 at the cold corners, and at the hot corners the bypass inverter's gate-drain voltage, which is `vreg` itself.
 
 ## Attempts at the phase-noise row
 
