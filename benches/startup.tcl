@@ -67,7 +67,6 @@ proc supply_current {data} {
     set peak -Inf
     set sum 0.0
     set span 0.0
-    set window_start $rise
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
         if {$t0 < $rise || $t1 > $fall} {
             continue

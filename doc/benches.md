@@ -30,7 +30,7 @@ Each kind of figure that `signoff` does not simulate again is held once against 
 | `push_vreg_mhz_v` at slow_hot | the noise bench's static `vreg` step at code 10 | 14.69 MHz/V at code 10, between 7.22 (code 31) and 20.83 MHz/V (code 0) |
 | `pn_wide_1mhz_dbc` | Leeson's formula with the bench's tank power and loaded Q and the architecture's noise factor of 3 dB | the noise factor that fits is 8.2 to 12.6 dB, so the wide-band part is 5 to 10 dB over that estimate (design review, N4) |
 | `bias_density_nv` at tt | the filter resistor's thermal noise through the filter, sqrt(4 k T / R) / (2 pi f C) with R = 3.24 Mohm, C = 9.49 pF (seven 30 um MIM units at 1.5 fF/um^2 and their edges), T = 300 K, f = 1 MHz: 1.199 nV/rtHz | 1.278 nV/rtHz, 0.55 dB over, the servo's devices included |
-| `k_vreg_mhz_v`, from the tone | no second method on the second design; on the first design the 20 mV tone of `make noise-method` read 0.92 of the static step, where the two should agree | not checked on this design |
+| `k_vreg_mhz_v`, from the tone | a second simulation, a probe outside the repository (2026-12-24): the noise bench's deck at each corner's code and vtune, with the injected sources off and `vreg` stepped by +10 mV and -10 mV at 50 ns inside a run of 110 ns, so that the bias node follows `vreg` through the filter capacitor as it does at 1 MHz while the replica has no time to act; the frequency from the rising zero crossings over 65 to 108 ns | -4.87 MHz/V at tt against the tone's 6.29, 9.81 against 8.35 at slow_hot, -46.81 against 50.46 at slow_cold, 7.01 against 7.77 at fast_hot and -60.06 against 59.79 at fast_cold: the magnitudes agree within a factor of 1.29 (tt), 2.2 dB on the term, and the step gives the sign the tone does not (N6). Windows of 55 to 70, 70 to 90 and 90 to 108 ns read within 11 % of each other (fast_hot) |
 | the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks, on the first design |
 | `bias0_density_nv` (b0 off) | the thermal noise of the divider's Thevenin resistance and half of one plate resistor, rhigh at 1360 ohm/sq over a width of 0.46 um, at 27 C: 4 k T (296 kohm + 59.1 kohm / 2) gives 73.4 nV/rtHz | 76.1 nV/rtHz in the first design's noise run of commit 01e6baa; the plate network of an off bit is now three resistors (plates and mid-point) |
 

@@ -81,7 +81,7 @@ The figures behind them, from the same runs:
 | numerical floor, dB | -31.7 | -39.3 | -17.4 | -32.2 | -15.0 | -46.2 |
 | tank noise left out, % | 0.25 | 0.37 | 0.30 | 0.47 | 0.26 | 0.27 |
 
-R_p and the loaded Q come from the passive tank's admittance at the same code and vtune with the tail open, and the tank power is the amplitude squared over 2 R_p. The tone's reading is a magnitude, so the 1 MHz sensitivity to `vreg` carries no sign, and the squared term does not need one. The bias node reads 2.28 nV/rtHz at fast_hot against its budget of 3.5 nV/rtHz (design review, D2), and its sensitivity there is 43.6 MHz/V.
+R_p and the loaded Q come from the passive tank's admittance at the same code and vtune with the tail open, and the tank power is the amplitude squared over 2 R_p. The tone's reading is a magnitude, so the 1 MHz sensitivity to `vreg` carries no sign, and the squared term does not need one. A step of `vreg` inside the run, which the bias node follows through its capacitor, gives the sign and a second figure for the magnitude: the frequency falls with `vreg` at tt and the cold corners and rises at the hot ones, and the magnitudes are within a factor of 1.29 of the tone's (doc/benches.md, cross-checks). The bias node reads 2.28 nV/rtHz at fast_hot against its budget of 3.5 nV/rtHz (design review, D2), and its sensitivity there is 43.6 MHz/V.
 
 ## Analysis
 
