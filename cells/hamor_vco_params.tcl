@@ -13,7 +13,7 @@ namespace eval hamor::vco {
         c1 {units 1 side 22.5}
         c_off {side 10.9}
         c_off_bits {3 {side 9.94 switch 30} 4 {side 12.07 switch 40}}
-        bank {unit_side 3.6 units {1 2 4 6 13} switches 2 switch_per_unit 6 plate_resistor {width 0.5 length 20} divider_resistor {width 0.5 length 200}}
+        bank {unit_side 3.6 units {1 2 4 6 13} switches 2 switch_per_unit 6 fingers_per_unit 2 plate_resistor {width 0.5 length 20} divider_resistor {width 0.5 length 200} pulldown {width 1 length 0.13}}
         varactor {w 9.6 l 0.3 nx 8}
         tail {resistor {width 2 length 7.6 units 10} switch {width 400 length 0.13 fingers 200}}
         replica {resistor_units 10 switch_width 2 pair_width 3.2 servo_units 10}

@@ -2,9 +2,10 @@ import sys
 
 import klayout.db as db
 
-# Magic writes rppd and rhigh without EXTBlock (111/0), which the kit's
-# decks need to see the resistor. Draw it as the kit's cifout rule would:
-# the body and its heads, grown by the Rppd.d enclosure of 0.18 um.
+# Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without
+# nSD (7/0), which the kit's decks need to see the resistor. Draw them as the
+# kit's cifout rules would: the body and its heads, grown by 0.18 um. An
+# rhigh is told from an rppd by the name of the kit generator's cell.
 ENCLOSURE = 0.18
 MERGE = 0.155
 
@@ -15,6 +16,7 @@ def add_extblock(path):
     polyres = layout.find_layer(128, 0)
     gatpoly = layout.find_layer(5, 0)
     extblock = layout.layer(111, 0)
+    nsd = layout.layer(7, 0)
     added = 0
     if polyres is None:
         return added
@@ -29,6 +31,10 @@ def add_extblock(path):
         marker = marker.sized(merge).sized(-merge)
         cell.shapes(extblock).insert(marker)
         added += marker.count()
+        if cell.name.startswith("rhigh"):
+            implant = (bodies + heads.interacting(bodies)).merged().sized(grow)
+            cell.shapes(nsd).insert(implant)
+            added += implant.count()
     layout.write(path)
     return added
 

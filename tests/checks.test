@@ -317,3 +317,127 @@ test array-order-missing {no order} -body {
 test array-dummies-zero {no dummies} -body {
     refused resistor_array dummies 0
 } -returnCodes error -match glob -result {dummies: 0 is below 1}
+
+# mim bank
+
+test bank-defaults {the core's bank passes} -body {
+    dict get [refused mim_bank] units
+} -result {1 2 4 6 13}
+
+test bank-unit-limit {the least unit, whose TopMetal1 holds a TopVia2} -body {
+    dict get [refused mim_bank unit 2.3 units {1 1 1 1 1}] unit
+} -result 2.3
+
+test bank-unit-under {a unit just under the least} -body {
+    refused mim_bank unit 2.29 units {1}
+} -returnCodes error -match glob -result {unit: 2.29 is below 2.3 (TV2.c: *}
+
+test bank-unit-most {the largest unit the kit's generator draws} -body {
+    dict get [refused mim_bank unit 30 units {1}] unit
+} -result 30
+
+test bank-unit-over {a unit just over the generator's clamp} -body {
+    refused mim_bank unit 30.01 units {1}
+} -returnCodes error -match glob -result {unit: 30.01 is above 30 (the kit's cap_cmim generator clamps*}
+
+test bank-unit-half-step {a unit on the half step that the generator would round} -body {
+    refused mim_bank unit 3.605
+} -returnCodes error -match glob -result {unit: 3.605 is not a multiple of 0.01 um*}
+
+test bank-unit-garbled {a unit that is not a number} -body {
+    refused mim_bank unit big
+} -returnCodes error -result {unit: 'big' is not a number}
+
+test bank-unit-missing {no unit} -body {
+    hamor::mim_bank_check [dict remove [parameters mim_bank] unit]
+} -returnCodes error -result {unit: missing value}
+
+test bank-units-empty {no bits} -body {
+    refused mim_bank units {}
+} -returnCodes error -result {units: '' is not a list of unit counts}
+
+test bank-units-zero {a bit of no units} -body {
+    refused mim_bank units {1 0 4}
+} -returnCodes error -result {units: '0' is not a whole number of units of at least 1}
+
+test bank-units-garbled {a count that is not a whole number} -body {
+    refused mim_bank units {1 2.5}
+} -returnCodes error -result {units: '2.5' is not a whole number of units of at least 1}
+
+test bank-bits-most {seven bits, the tracks that a 3.6 um column holds} -body {
+    llength [dict get [refused mim_bank units {1 2 3 4 5 6 7}] units]
+} -result 7
+
+test bank-bits-over {eight bits under a 3.6 um column} -body {
+    refused mim_bank units {1 1 1 1 1 1 1 1}
+} -returnCodes error -match glob -result {units: 8 bits need 8 Metal2 tracks * holds 7 (M2.a, M2.b)}
+
+test bank-bits-least-unit {five bits under the least unit, six refused} -body {
+    list [llength [dict get [refused mim_bank unit 2.3 units {1 1 1 1 1}] units]] \
+        [catch {refused mim_bank unit 2.3 units {1 1 1 1 1 1}} message] $message
+} -result {5 1 {units: 6 bits need 6 Metal2 tracks of 0.3 um at 0.6 um under each column, and a column of a 2.3 um unit holds 5 (M2.a, M2.b)}}
+
+test bank-switch-choice {a switch form that does not exist} -body {
+    refused mim_bank switch double
+} -returnCodes error -result {switch: 'double' is not one of single, series}
+
+test bank-finger-limit {the least finger width} -body {
+    dict get [refused mim_bank finger_width 1.3] finger_width
+} -result 1.3
+
+test bank-finger-under {a finger just under the least} -body {
+    refused mim_bank finger_width 1.29
+} -returnCodes error -match glob -result {finger_width: 1.29 is below 1.3 (two Metal3 tracks*}
+
+test bank-fingers-zero {no fingers per unit} -body {
+    refused mim_bank fingers_per_unit 0
+} -returnCodes error -result {fingers_per_unit: 0 is below 1}
+
+test bank-length-under {a switch just under the least gate length} -body {
+    refused mim_bank length 0.12
+} -returnCodes error -match glob -result {length: 0.12 is below 0.13*}
+
+test bank-plate-limits {the least rhigh body, and just under it in each direction} -body {
+    list [dict get [refused mim_bank plate_width 0.5 plate_length 0.5] plate_length] \
+        [catch {refused mim_bank plate_width 0.49} width] $width \
+        [catch {refused mim_bank plate_length 0.49} length] $length
+} -result {0.5 1 {plate_width: 0.49 is below 0.5 (minimum rhigh width, Rhi.a)} 1 {plate_length: 0.49 is below 0.5 (minimum rhigh length, Rhi.f)}}
+
+test bank-divider-even {an even count of divider segments} -body {
+    refused mim_bank divider_segments 4
+} -returnCodes error -match glob -result {divider_segments: 4 must be odd*}
+
+test bank-divider-short {divider segments under the least rhigh length} -body {
+    refused mim_bank divider_length 1.4 divider_segments 3
+} -returnCodes error -match glob -result {divider_length: 1.4 in 3 segments gives 0.467 um, under the least rhigh length of 0.5 um (Rhi.f)}
+
+test bank-divider-least {divider segments at the least rhigh length} -body {
+    dict get [refused mim_bank divider_length 1.5 divider_segments 3] divider_length
+} -result 1.5
+
+test bank-divider-step {divider segments off the generator's step} -body {
+    refused mim_bank divider_length 200 divider_segments 3
+} -returnCodes error -match glob -result {divider_length: 200 in 3 segments gives 66.6667 um, not a multiple of 0.01 um*}
+
+test bank-pulldown-limit {the least pull-down width, and just under it} -body {
+    list [dict get [refused mim_bank pulldown_width 0.7] pulldown_width] \
+        [catch {refused mim_bank pulldown_width 0.69} message] $message
+} -match glob -result {0.7 1 {pulldown_width: 0.69 is below 0.7 (the kit cell's contact stripes*}}
+
+test bank-pulldown-length-under {a pull-down just under the least gate length} -body {
+    refused mim_bank pulldown_length 0.12
+} -returnCodes error -match glob -result {pulldown_length: 0.12 is below 0.13*}
+
+test bank-ring-depths {dummy rings of one and two units, none and three refused} -body {
+    list [dict get [refused mim_bank ring 2] ring] \
+        [catch {refused mim_bank ring 0} none] $none [catch {refused mim_bank ring 3} three] $three
+} -result {2 1 {ring: 0 is below 1} 1 {ring: 3 is above 2}}
+
+test bank-unknown {a parameter that the bank does not take} -body {
+    refused mim_bank bits 5
+} -returnCodes error -result {bits: unknown parameter}
+
+# a probe drew cap_cmim w 3.605 with the kit's generator as a 3.61 um MIM
+test bank-half-step-accepted {a unit side on the 0.005 um grid, which the layout rules allow, is accepted} -body {
+    dict get [refused mim_bank unit 3.605] unit
+} -result 3.605

@@ -144,3 +144,99 @@ test array-body-held {a body that the generator drew wider than asked fails} -bo
     scratch draw_body
     hamor::resistor_array_draw [dict merge [hamor::resistor_array_defaults] {width 0.505}]
 } -returnCodes error -match glob -result {resistor_array: the kit generator drew an rppd body of 0.510 x 1.200 um for width 0.505 and length 1.2}
+
+# mim bank: the pattern alone
+
+test bank-pattern-counts {every bit holds its units, the rest are spares on the rim} -body {
+    set pattern [hamor::mim_bank_pattern {1 2 4 6 13}]
+    set counts [dict create]
+    set rim_only 1
+    foreach line [dict get $pattern cells] row [lsearch -all [dict get $pattern cells] *] {
+        foreach entry $line column [lsearch -all $line *] {
+            dict incr counts $entry
+            if {$entry eq "spare" && !($row in {0 4} || $column in {0 5})} {
+                set rim_only 0
+            }
+        }
+    }
+    list [dict get $pattern rows] [dict get $pattern columns] \
+        [lmap bit {0 1 2 3 4 spare} {dict get $counts $bit}] $rim_only
+} -result {5 6 {1 2 4 6 13 4} 1}
+
+# two bits of odd count and no centre place: b0 and b4 share the pair next to
+# the centre, b0 takes its left place (half a pitch off) and b4 the right, so
+# b4 is 0.5 / 13 pitch off
+test bank-pattern-centroids {the bits' centroids at the centre, from a hand count} -body {
+    hamor::mim_bank_centroids [hamor::mim_bank_pattern {1 2 4 6 13}]
+} -result {0 {0.000 -0.500 1} 1 {0.000 0.000 2} 2 {0.000 0.000 4} 3 {0.000 0.000 6} 4 {0.000 0.038 13}}
+
+test bank-pattern-centre {a bit of one unit takes the centre place of an odd grid} -body {
+    hamor::mim_bank_centroids [hamor::mim_bank_pattern {1 2 4}]
+} -result {0 {0.000 0.000 1} 1 {0.000 0.000 2} 2 {0.000 0.000 4}}
+
+test bank-pattern-spread {the block's bits sit at more than one distance from the centre} -body {
+    set pattern [hamor::mim_bank_pattern {1 2 4 6 13}]
+    set rings [dict create]
+    foreach line [dict get $pattern cells] row [lsearch -all [dict get $pattern cells] *] {
+        foreach entry $line column [lsearch -all $line *] {
+            if {$entry in {2 3 4}} {
+                dict set rings $entry [format %.2f [expr {hypot($row - 2, $column - 2.5)}]] 1
+            }
+        }
+    }
+    lmap bit {2 3 4} {expr {[dict size [dict get $rings $bit]] >= 2}}
+} -result {1 1 1}
+
+# mim bank: drawn
+
+scratch draw_bank
+set bank [hamor::place mim_bank {units {1 2 4} ring 2} 0 0]
+set bank_units [dict get $bank units]
+
+test bank-mirrored {each unit of one side has its mirror image about x = 0 on the other, in the same role} -body {
+    set places [dict create]
+    foreach unit $bank_units {
+        lassign [dict get $unit box] x1 y1 x2 y2
+        dict set places [dict get $unit side],[format %.3f [expr {$x1 + $x2}]],$y1 [dict get $unit role]
+    }
+    set unmatched 0
+    foreach unit $bank_units {
+        if {[dict get $unit side] ne "p"} continue
+        lassign [dict get $unit box] x1 y1 x2 y2
+        set key n,[format %.3f [expr {-($x1 + $x2)}]],$y1
+        if {![dict exists $places $key] || [dict get $places $key] ne [dict get $unit role]} {
+            incr unmatched
+        }
+    }
+    list [llength $bank_units] $unmatched
+} -result {98 0}
+
+test bank-ring {every place two deep from the edge of each array is a dummy} -body {
+    set wrong 0
+    foreach unit $bank_units {
+        set row [dict get $unit row]
+        set column [dict get $unit column]
+        set edge [expr {$row < 2 || $row > 4 || $column < 2 || $column > 4}]
+        if {$edge && [dict get $unit role] ne "dummy"} {incr wrong}
+    }
+    set wrong
+} -result 0
+
+# the stand-in for the size check that lvs cannot make on a bit of many units
+# (doc/primitives.md): every MIM of the cell is one kit cell of the unit's size
+test bank-one-unit-cell {every MIM is the same kit cell, whose MIM is the unit} -body {
+    set caps [lsearch -all -inline -glob [cellname list children [dict get $bank cell]] cap_cmim_*]
+    set extent [hamor::paint_extent [lindex $caps 0] mimcap [hamor::cell_extent [lindex $caps 0]]]
+    list [llength $caps] $extent
+} -result {1 {-1.800 -1.800 1.800 1.800}}
+
+test bank-ports {both tank nodes, each bit, vreg and vss} -body {
+    lsort [dict keys [dict get $bank ports]]
+} -result {b0 b1 b2 outn outp vreg vss}
+
+test bank-properties {the cell carries its library, gencell and parameters} -body {
+    pushstack [dict get $bank cell]
+    set found [list [property library] [property gencell] [dict get [property parameters] ring]]
+    popstack
+    set found
+} -result {hamor mim_bank 2}

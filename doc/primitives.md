@@ -21,6 +21,12 @@ fingers / (2 x rows).
 | resistor_array | width, length | from 0.5 um, in steps of 0.01 um | Rppd.a and Rppd.e; the generator's step |
 | resistor_array | spacing | from 0.67 um | EXTB.b: 0.31 um between two segments' EXTBlock, which reaches 0.18 um past each body (Rppd.d) |
 | resistor_array | track_width, ring | at least 0.3 um; as the pair | a Metal3 track over its via |
+| mim_bank | unit | from 2.3 to 30 um, in steps of 0.01 um | TV2.c (a 0.9 um TopVia2 with 0.5 um of TopMetal1 each side on the unit's TopMetal1 of unit - 0.4 um); the kit generator's clamp at 30 um; its step |
+| mim_bank | units | whole counts of at least 1, as many bits as Metal2 tracks fit under a column: 7 at 3.6 um, 5 at 2.3 um | M2.a and M2.b, tracks of 0.3 um at 0.6 um inside the unit's Metal4 bar |
+| mim_bank | finger_width, length | from 1.3 um; from 0.13 um; steps of 0.01 um | two Metal3 tracks over each contact stripe; the least gate length; the generator's step |
+| mim_bank | plate_width, plate_length, divider segment | from 0.5 um, steps of 0.01 um; an odd count of segments | Rhi.a and Rhi.f; each half of the divider ends on the row's lower side |
+| mim_bank | pulldown_width, pulldown_length | from 0.7 um; from 0.13 um | at 0.5 um the kit cell's contact stripes came 0.105 um from its gate contact (M2.b) |
+| mim_bank | ring, ring_spacing, ring_width | 1 or 2 units deep; as the pair | the dummy ring's depth; pSD.j and a tap contact |
 
 The latch-up distance comes from three figures of the kit generator's cell per
 device, held in `hamor::device_rules`: its row pitch less the width (1.825,
@@ -42,6 +48,72 @@ drawn pair of each device.
 | hamor_rtail | resistor_array | 2 resistors of 2 series segments, w 2, l 1.2 | the core's tail (first sizing) |
 | hamor_rlong | resistor_array | 2 of 6 series, w 1, l 20, spacing 0.8, track 0.4 | long segments |
 | hamor_rparallel | resistor_array | 3 of 2 parallel, w 1, l 4, order ABCCBA, 2 dummies | three resistors in parallel groups |
+| hamor_bank | mim_bank | the core's bank: unit 3.6, units 1 2 4 6 13, series switches of 3 um fingers, 2 per unit per switch, plate rhigh 0.5 x 20, divider halves 0.5 x 200 in 5 segments, pull-down 1 / 0.13 | the block's sizes |
+| hamor_bank_b3_single | mim_bank | unit 3.6, units 1 2 4, one switch per bit | the other switch form; a centre place for the LSB |
+
+## The MIM bank
+
+`hamor::mim_bank` draws each side's array of cap_cmim units from one kit
+cell, the p side left of x = 0 and the n side its mirror image, so both tank
+nodes see the same wiring. The live grid is as square as the count allows,
+and each bit's units are placed in pairs that are point-symmetric about the
+grid's centre, the nearest pairs first, each pair to the bit furthest behind
+its count. Spare places sit on the grid's rim and join the dummy ring. A bit
+of odd count takes the centre place where the grid has one; two such bits
+without one share the pair next to the centre, so the core's b0 sits half a
+pitch off centre and its b4 0.04 pitch (test `bank-pattern-centroids`).
+
+The unit pitch is the unit plus 1.8 um, which keeps the Metal5 plates 0.6 um
+apart and the TopMetal2 straps 2.2 um apart. Each live unit's TopMetal1
+carries TopVia2 to a TopMetal2 strap along its row, and a spine over the inner
+live column joins the straps and leaves the array at the top as the port.
+Dummy units have both plates on vss, joined to their neighbours on
+TopMetal1 and Metal5 and tied together below the outer corner. Each live
+unit's bottom plate drops through a Metal4 bar under its plate's edge to its
+bit's Metal2 track under the column, and the tracks join one Metal3 bus per
+bit below the array, so no bottom-plate wire runs under the other side.
+
+Below the buses each bit has a row of switches centred on x = 0. In series
+form device A joins the p plates to the mid-point left of the centre line and
+device B the mid-point to the n plates right of it, so the row is mirror
+symmetric. In single form one device joins p to n, with p on its even stripes,
+and is not. The plate resistors, the divider halves (drawn as series
+segments, which lvs joins) and the pull-downs lie below, with a ptap bar under
+each switch row and above the dividers for LU.b, inside one guard ring.
+
+lvs merges parallel MIM units before it compares sizes within 1 %, so a
+single unit of a many-unit bit drawn 0.1 um too wide passes: a schematic with
+one of b2's four units at 3.7 um matched hamor_bank_b3_single, while one with
+b0's single unit at 3.7 um failed (2026-12-24, `signoff run ... --only lvs`).
+The test `bank-one-unit-cell` stands in for the unit's size: every MIM of a
+drawn bank is one kit cell, whose MIM is measured.
+
+A probe of 26 sizes that the check accepts (2026-12-24, a scratch copy with
+schematics written from the parameters by a short script, `signoff run ...
+--only drc,lvs` in batches) found three faults in six of them, each now
+mended and kept as a signed-off cell:
+
+| cell | parameters | failed with | cause and repair |
+| --- | --- | --- | --- |
+| hamor_bank_b6_narrow | unit 4.1, six bits of one unit, one 1.3 um finger per unit | lvs: nets merged | the mid-point drops spread up to bits / 2 pitches each side of x = 0 and met the first p and n drops; those now start at least one pitch further out |
+| hamor_bank_pd_long | unit 2.3, one bit, pull-down 1 / 0.51 | Sal.d, pSD.d | the drop pitch took only the plate into account; it now keeps the pull-downs' diffusion 0.21 um apart (Act.b) and 0.2 um from the next plate's SalBlock |
+| hamor_bank_pd_pitch | unit 4.1, units 1 2, switches at 0.42 um, pull-down 0.7 / 0.42 | Act.b, M1.b, M2.b, V1.b; lvs put the bias line on vss | the same |
+| hamor_bank_pd_wide | unit 2.3, one bit, plate 0.5 x 0.5, pull-down 1.7 / 0.13 | front-end rules under the last tap bar; lvs shorted b0 to vss | the row of plates and pull-downs took its height from the plate alone; a taller pull-down now sets it |
+
+With the repairs every probed size, the boundary sizes drawn to find where
+each fault began, and the signed-off cells were clean and matched, and the
+cells signed off before the repairs came out equal on every layer. The
+probe also drew sizes just past the check: a unit of 2.2 and 2.25 um passed
+drc, but lvs found every top plate open, because Magic writes no TopVia2 cut
+into the smaller TopMetal1; a sixth bit under a 2.3 um column failed M4.c1
+and left a plate open; a pull-down of 0.5 to 0.57 um failed M2.b, and 0.58
+and 0.6 um passed, so the 0.7 um limit is 0.12 um wider than it needs to be;
+finger widths of 1.0 and 1.01 um gave Metal3 tracks under 0.2 um, and the
+1.3 um limit keeps them at 0.3 um. The ring spacing binds against the
+resistors' SalBlock (Sal.d) at 0.35 um where the switch row is wider than
+the arrays, and the check keeps the other primitives' 0.6 um. Listing every
+bank cell in one run exceeds the kit's MIM.gR, 174,800 um2 of MIM per chip,
+so the signed-off list holds 23,163 um2.
 
 ## The eight sizes that broke
 
@@ -101,6 +173,10 @@ off now.
 | hamor_r4_order | 4 of 2 series, w 0.5, l 3, order ABCDABCD | more than two resistors in a given order |
 | hamor_r3_d2 | 3 of 3 series, w 0.51, l 0.51, 2 dummies each end | three resistors; odd segment count; 0.01 um past the least size |
 | hamor_rtrack_wide | 2 of 2 series, w 0.5, l 3, track 2.0 | tracks wider than the head's pad |
+| hamor_bank_min | unit 2.3, five bits of one unit, series, fingers 1.3 um one per unit, plate 0.5 x 0.5, divider halves of one 0.5 um segment, pull-down 0.7 / 0.13, ring width 0.3 | every least size at once; the most bits at the least unit |
+| hamor_bank_u30 | unit 30, one bit of one unit, single switch of 3 fingers of 10 um at 0.2 um, plate 1 x 5, divider 15 in 3 segments, pull-down 2 / 0.5 | the largest unit; a pull-down at l >= 0.42 um |
+| hamor_bank_u5_ring2 | unit 5, units 1 2, ring 2, series switches of 2.5 um at 0.45 um, plate 0.6 x 10, divider 60 in 3 segments, pull-down 0.7 / 0.2 | a dummy ring two units deep; switches at l >= 0.42 um |
+| hamor_bank_b7 | unit 3.6, units 1 to 7, series | the most bits at 3.6 um; counts that are not binary |
 
 ## Probes outside the list
 
@@ -135,12 +211,13 @@ a short script, and are not committed. They were run with `signoff run
 
 ## Not drawn
 
-Listed in tests/misses, and in signoff/pending under `release1:primitive:pair`
-and `release1:primitive:resistor_array`:
+Listed in tests/misses, and in signoff/pending under `release1:primitive:pair`,
+`release1:primitive:resistor_array` and `release1:primitive:mim_bank`:
 
-- A width or length that is an odd multiple of 0.005 um. The layout rules
-  allow it, but the kit's Magic generators draw each device about its centre,
-  so both edges fall on the half grid and Magic rounds them out. `_check`
-  refuses such a size and names the generator.
+- A width or length that is an odd multiple of 0.005 um, and a MIM unit side
+  of that kind. The layout rules allow it, but the kit's Magic generators draw
+  each device about its centre, so both edges fall on the half grid and Magic
+  rounds them out (cap_cmim of 3.605 um drew a 3.61 um MIM). `_check` refuses
+  such a size and names the generator.
 - A short row that the latch-up check refuses, though the ring's sides hold
   it within 20 um.
