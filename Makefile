@@ -7,7 +7,7 @@ CELLS := $(filter-out hamor_vco_params,$(basename $(notdir $(wildcard cells/hamo
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard hamor/*.tcl) $(wildcard measure/*.tcl) hamor/extblock.py cells/hamor_vco_params.tcl
 
-.PHONY: all gds table check signoff test core-benches noise-method clean
+.PHONY: all gds table check signoff test core-benches bank-bench noise-method clean
 .DELETE_ON_ERROR:
 
 all: table
@@ -79,6 +79,28 @@ build/core/%.q80.out: cells/hamor_core.spice $(wildcard benches/*) $(wildcard mo
 		--out build/core/sim.$*.q80 > $@.log 2>&1 || true
 	@grep -q "^$* slow_hot coil_q_scale=0.8: [a-z0-9_]*=" $@.log || { cat $@.log; exit 1; }
 	@sed 's/^/$* slow_hot q80: /' build/core/sim.$*.q80/spec/$*/slow_hot_coil_q_scale_0.8/post.log > $@
+
+# the MIM bank on its extracted netlist and on its schematic at the five corners; the
+# schematic's Q is the one the core's design assumed
+BANK_RUNS := $(CORNERS:%=build/bank/%.out) $(CORNERS:%=build/bank/%.schematic.out)
+BANK_INPUTS := cells/hamor_bank.spice benches/bank.sp benches/bank.tcl $(wildcard measure/*.tcl)
+
+bank-bench: $(BANK_RUNS)
+	@for run in $^; do cat $$run; echo "$$run: $$(tail -n 1 $$run.time)"; done
+
+build/bank/%.out: build/gds/hamor_bank.gds $(BANK_INPUTS)
+	@mkdir -p build/bank
+	@/usr/bin/time -f "%e s wall, %U s user" -o $@.time signoff sim signoff/hamor.toml bank \
+		--corner $* --out build/bank/sim.$* > $@.log 2>&1 || true
+	@grep -q "^bank $*: [a-z0-9_]*=" $@.log || { cat $@.log; exit 1; }
+	@sed 's/^/bank $*: /' build/bank/sim.$*/spec/bank/$*/post.log > $@
+
+build/bank/%.schematic.out: $(BANK_INPUTS)
+	@mkdir -p build/bank
+	@/usr/bin/time -f "%e s wall, %U s user" -o $@.time signoff sim signoff/hamor.toml bank --schematic \
+		--corner $* --out build/bank/sim.$*.schematic > $@.log 2>&1 || true
+	@grep -q "^bank $*: [a-z0-9_]*=" $@.log || { cat $@.log; exit 1; }
+	@sed 's/^/bank $* schematic: /' build/bank/sim.$*.schematic/spec/bank/$*/post.log > $@
 
 # the noise method's checks at tt, outside CI; each long record takes about an hour on one core
 METHOD_RUNS := static base gain wide0 wide1 wide2 shaped tone

@@ -514,3 +514,38 @@ These came from building the second design and from its benches. Severity follow
      - serious
      - The startup bench sets 60 minutes in ``signoff/hamor.toml``. Open: short forms of the tune, noise and startup benches before the block's benches run in CI; a faster servo (N7) would shorten the starts.
      - doc/benches.md, sections "Wall time" and "CI budget".
+
+Findings from the MIM bank
+--------------------------
+
+These came from drawing ``hamor::mim_bank`` and from the bank bench on ``hamor_bank``'s extracted netlist (doc/bank.md). Severity follows the review's scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The first drawing joined each bottom plate to its switches through single cuts of Via2 and Via3, 9 ohm each in the kit's extraction, and 0.4 um buses and drops. Its Q with all bits on was 11.07 at tt on the extracted netlist against 40.74 on the schematic, and the largest bit's on-state Q 7.1.
+     - serious
+     - Columns and arrays of cuts at every joint, 1.6 um buses and drops, tracks doubled in Metal3, bars that reach under the MIM and the largest bit's row nearest its bus raise it to 24.90 at tt, 0.58 to 0.67 of the schematic's over the corners (doc/bank.md, attempts). By hand that is about 6 % more tank loss at slow_hot, code 31, than the core's benches assume. Open: the rest of the loss splits about evenly between the switches' contact stripes, the units' joints and tracks, and the buses, drops and levels, and each bit's Q on is still about half the schematic's.
+     - The bank bench at every corner, ``bank_q_code31`` and ``bank_q_on_bK``.
+   * - B2
+     - The bank's wiring doubles an off bit's capacitance. With all bits off the extracted bank reads 86.27 fF across the tank at tt against 40.15 fF on the schematic, and 88.91 against 41.20 fF at slow_cold, about 95 fF more on each side, 12 % of the side's 816 fF at code 0 (doc/core_design.md, capacitance table). By hand that moves code 0 at slow_cold from 1.941 GHz to about 1.84 GHz, far past N5's margin.
+     - serious
+     - Open. The core's next design takes the extracted bank's figures from doc/bank.md into its capacitance table, or the core's tune bench runs on the extracted bank.
+     - The bank bench's ``bank_c_code0_ff`` and ``bank_c_off_ff_bK``.
+   * - B3
+     - The stress bench's off-switch voltage (N8) comes from the schematic. On the extracted bank the plate wiring loads the off plates, so they swing less: the bank bench, driven at fast_cold's code-0 amplitude of 1.977 V at every corner, reads 1.292 V at fast_cold and 1.391 V at fast_hot, against 1.451 and 1.566 V on the schematic.
+     - minor
+     - N8 stays open at schematic level. The extracted figures are 0.16 to 0.18 V under the schematic's at the fast corners.
+     - The bank bench's ``bank_off_peak_v``.
+   * - B4
+     - LVS merges parallel MIM units before it compares their sizes within 1 %, so one unit of a many-unit bit drawn 0.1 um too large passes. A schematic with one of b2's four units at 3.7 um matched, and one with b0's single unit at 3.7 um failed.
+     - minor
+     - Every MIM of a drawn bank is one kit cell whose MIM is the unit, which the test ``bank-one-unit-cell`` reads.
+     - Test ``bank-one-unit-cell``.

@@ -418,14 +418,19 @@ proc hamor::mim_bank_draw {parameters} {
         dict set ports out$side [dict create layer metal7 box $port]
     }
 
-    # bottom plates: a Metal4 bar under each live plate's lower margin, and
-    # one Metal2 track per bit under each column down to the buses
+    # bottom plates: a Metal4 bar from each live plate's lower margin, and
+    # one track per bit under each column down to the buses, Metal2 with
+    # Metal3 over it inside the array
     set slot_x [lambda {side column slot pitch total_columns half_gap} {
         set left [expr {$half_gap + ($total_columns - $column) * $pitch}]
         set x [expr {$left - 0.85 - $slot * 0.6}]
         expr {$side eq "p" ? -$x : $x}
     }]
-    set bus_y [lambda {bit} {expr {-2.4 - $bit * 0.8}}]
+    # buses 1.6 um tall, joined to each track by a column of three cuts. A
+    # single cut is 9 ohm, near the on-resistance of the largest bit's switch
+    set bus_half 0.8
+    set bus_y [lambda {bit} {expr {-3.0 - $bit * 2.0}}]
+    set track_foot -1.6
     set tracks [dict create]
     foreach item $placed {
         set bit [dict get $item role]
@@ -433,15 +438,15 @@ proc hamor::mim_bank_draw {parameters} {
         set side [dict get $item side]
         set x [dict get $item x]
         set y [dict get $item y]
+        # the bar reaches 0.75 um in under the MIM, so that three cuts of each
+        # via join it to both tracks
         set bar_y1 [snap [expr {$y - $unit / 2.0 - 0.55}]]
-        set bar_y2 [snap [expr {$y - $unit / 2.0 - 0.05}]]
+        set bar_y2 [snap [expr {$y - $unit / 2.0 + 0.75}]]
         rect m4 [- $x [- $plate_half 0.35]] $bar_y1 [+ $x [- $plate_half 0.35]] $bar_y2
-        rect via4 [- $x [- $plate_half 0.5]] [+ $bar_y1 0.1] [+ $x [- $plate_half 0.5]] [- $bar_y2 0.1]
+        rect via4 [- $x [- $plate_half 0.5]] [+ $bar_y1 0.1] [+ $x [- $plate_half 0.5]] [+ $bar_y1 0.4]
         set track_x [snap [apply $slot_x $side [dict get $item column] $bit $pitch $total_columns $half_gap]]
-        set middle [expr {($bar_y1 + $bar_y2) / 2.0}]
-        cut via3 $track_x $middle 0.2
-        rect m3 [- $track_x 0.2] [- $middle 0.2] [+ $track_x 0.2] [+ $middle 0.2]
-        cut via2 $track_x $middle 0.2
+        rect via3 [- $track_x 0.1] [+ $bar_y1 0.1] [+ $track_x 0.1] [- $bar_y2 0.1]
+        rect via2 [- $track_x 0.1] [+ $bar_y1 0.1] [+ $track_x 0.1] [- $bar_y2 0.1]
         set key $side,$bit,$track_x
         if {![dict exists $tracks $key]} {
             dict set tracks $key $bar_y2
@@ -453,8 +458,10 @@ proc hamor::mim_bank_draw {parameters} {
     dict for {key top} $tracks {
         lassign [split $key ,] side bit track_x
         set y [snap [apply $bus_y $bit]]
-        rect m2 [- $track_x 0.15] [- $y 0.2] [+ $track_x 0.15] $top
-        cut via2 $track_x $y 0.2
+        rect m2 [- $track_x 0.15] [- $y [- $bus_half 0.05]] [+ $track_x 0.15] $top
+        rect via2 [- $track_x 0.1] [- $y [- $bus_half 0.1]] [+ $track_x 0.1] [+ $y [- $bus_half 0.1]]
+        rect m3 [- $track_x 0.15] $track_foot [+ $track_x 0.15] $top
+        rect via2 [- $track_x 0.1] [+ $track_foot 0.05] [+ $track_x 0.1] [+ $track_foot 1.35]
         dict lappend bus_spans $side,$bit $track_x
     }
 
@@ -497,14 +504,19 @@ proc hamor::mim_bank_draw {parameters} {
     set drop_pitch [snap [max 1.2 [+ $plate_width 0.7] [* 2 [+ [- $padx2 $padx1] 0.24]] \
         [+ [- $qdx2 $qdx1] 0.21] [expr {($qdx2 - $qdx1 + $plate_width) / 2.0 + 0.4}]]]
     # the mid-point drops take bits / 2 pitches each side of x = 0, so the first
-    # p and n drops sit at least one pitch further out
+    # p and n drops sit 0.3 um clear of the outermost. The p and n drops carry
+    # the bits' current on 1.6 um of Metal4 with arrays of cuts at both ends,
+    # every second pitch
+    set drop_half [dict create p 0.8 n 0.8 m 0.2 g 0.2]
     set drop_x [lambda {kind bit bits widest drop_pitch} {
-        set inner [expr {max(ceil(($widest / 2.0 + 1.5) / $drop_pitch - 1e-9), $bits / 2 + 1) * $drop_pitch}]
+        set outermost [expr {($bits - 1 - ($bits - 1) / 2) * $drop_pitch + 1.3}]
+        set inner [expr {max(ceil(($widest / 2.0 + 1.5) / $drop_pitch - 1e-9), \
+            ceil($outermost / $drop_pitch - 1e-9), $bits / 2 + 1) * $drop_pitch}]
         switch -- $kind {
-            p {expr {-($inner + $bit * $drop_pitch)}}
-            n {expr {$inner + $bit * $drop_pitch}}
+            p {expr {-($inner + 2 * $bit * $drop_pitch)}}
+            n {expr {$inner + 2 * $bit * $drop_pitch}}
             m {expr {($bit - ($bits - 1) / 2) * $drop_pitch}}
-            g {expr {-($inner + ($bits + $bit) * $drop_pitch)}}
+            g {expr {-($inner + (2 * $bits + $bit) * $drop_pitch)}}
         }
     }]
 
@@ -517,12 +529,13 @@ proc hamor::mim_bank_draw {parameters} {
     }]
     set bars {}
 
-    set ring_top [snap [expr {[apply $bus_y [- $bits 1]] - 0.6}]]
+    set ring_top [snap [expr {[apply $bus_y [- $bits 1]] - $bus_half - 0.6}]]
     set inner_top [snap [expr {$ring_top - $ring_width - $ring_spacing}]]
     set row_top [snap [- $inner_top 0.6]]
     set device_boxes {}
     set row_nets [dict create]
-    foreach item $devices count $units bit [lsearch -all $units *] {
+    # the largest bit's row nearest its bus, for the shortest drop
+    foreach item [lreverse $devices] count [lreverse $units] bit [lreverse [lsearch -all $units *]] {
         lassign $item cell geometry
         lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
         lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
@@ -556,7 +569,7 @@ proc hamor::mim_bank_draw {parameters} {
                 }
                 set level [expr {$index % 2 ? "inner" : "outer"}]
                 lassign [dict get $levels $level] ty1 ty2
-                cut via2 $stripe [expr {($ty1 + $ty2) / 2.0}] 0.2
+                rect via2 [- $stripe 0.1] [+ $ty1 0.05] [+ $stripe 0.1] [- $ty2 0.05]
                 dict lappend spans $net/$level [- $stripe 0.15] [+ $stripe 0.15]
             }
             rect m2 {*}[shift [dict get $geometry gate2] $origin_x $origin_y]
@@ -578,9 +591,10 @@ proc hamor::mim_bank_draw {parameters} {
             }
             set xs [dict get $spans $net/$level]
             set x [snap [apply $drop_x $kind $bit $bits $widest $drop_pitch]]
+            set half [dict get $drop_half $kind]
             lassign [dict get $levels $level] ty1 ty2
-            rect m3 [min {*}$xs [- $x 0.2]] $ty1 [max {*}$xs [+ $x 0.2]] $ty2
-            dict set row_nets $bit,$kind [list $x [expr {($ty1 + $ty2) / 2.0}]]
+            rect m3 [min {*}$xs [- $x $half]] $ty1 [max {*}$xs [+ $x $half]] $ty2
+            dict set row_nets $bit,$kind [list $x [expr {($ty1 + $ty2) / 2.0}] $ty1 $ty2]
         }
     }
     set switch_bottom [snap [+ $row_top 2.0]]
@@ -620,11 +634,12 @@ proc hamor::mim_bank_draw {parameters} {
         lassign [split $key ,] side bit
         set y [snap [apply $bus_y $bit]]
         set x [snap [apply $drop_x $side $bit $bits $widest $drop_pitch]]
-        rect m3 [- [min {*}$xs $x] 0.2] [- $y 0.2] [+ [max {*}$xs $x] 0.2] [+ $y 0.2]
-        cut via3 $x $y 0.2
-        lassign [dict get $row_nets $bit,$side] - net_y
-        rect m4 [- $x 0.2] [- $net_y 0.2] [+ $x 0.2] [+ $y 0.2]
-        cut via3 $x $net_y 0.2
+        set half [dict get $drop_half $side]
+        rect m3 [- [min {*}$xs $x] $bus_half] [- $y $bus_half] [+ [max {*}$xs $x] $bus_half] [+ $y $bus_half]
+        rect via3 [- $x [- $half 0.05]] [- $y [- $bus_half 0.05]] [+ $x [- $half 0.05]] [+ $y [- $bus_half 0.05]]
+        lassign [dict get $row_nets $bit,$side] - - ty1 ty2
+        rect m4 [- $x $half] $ty1 [+ $x $half] [+ $y $bus_half]
+        rect via3 [- $x [- $half 0.05]] [+ $ty1 0.05] [+ $x [- $half 0.05]] [- $ty2 0.05]
     }
 
     # pull-downs beside the plate resistors, under the gate drops

@@ -19,10 +19,11 @@ and guard rings are the library's.
 | `hamor::guard_ring` | a ptap or ntap ring (Activ, implant, contacts, Metal1) around a box, lv or hv |
 | `hamor::pair` | a common-centroid pair of lv or hv, pmos or nmos devices: ABBA rows, a shorted dummy at each row end, a shared well, drains, sources and gates on Metal4 trunks, a guard ring |
 | `hamor::resistor_array` | rppd segments interdigitated between two or more resistors, dummies at both ends, series or parallel grouping, terminals on Metal3 tracks, a guard ring |
+| `hamor::mim_bank` | a binary bank of cap_cmim units for each tank node, mirrored about the centre line: common-centroid bits, a dummy ring, a row of single or series sg13_lv_nmos switches per bit, rhigh plate bias, dividers and pull-downs, a guard ring |
 
-The pair and the resistor array are signed off at the edges of their
-parameters as well as at the block's sizes: 36 cells in all, each with its
-hand-written schematic. doc/primitives.md lists what each check accepts, the
+The pair, the resistor array and the MIM bank are signed off at the edges of
+their parameters as well as at the block's sizes: 46 cells in all, each with
+its hand-written schematic. doc/primitives.md lists what each check accepts, the
 edge that each cell sits on, and the sizes that the kit's rules allow but the
 primitives refuse.
 
@@ -42,6 +43,12 @@ slow_hot with the coil at 80 % of its Q, each run in its own folder under
 `build/core/`, and prints their figures with each run's CPU time beside it
 (doc/benches.md). On eight cores it takes well over an hour at the second core
 design, and each startup run about half an hour.
+
+`make -j10 bank-bench` runs the bank bench on `hamor_bank`'s extracted netlist and on
+its schematic at the five corners, into `build/bank/`, and prints each bit's
+capacitance and Q on and off, the checks against a hand value and a DC run, and
+the off switches' peak voltage (doc/bank.md). Each extracted run takes about 25
+minutes on one core.
 
 `make -j8 noise-method` runs the phase-noise method's checks at tt, outside CI,
 into `build/noise_method/`, and prints their figures (doc/phase_noise.md). Its

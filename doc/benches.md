@@ -11,10 +11,13 @@ Each bench is an ngspice deck in `benches/` with its post-processing in Tcl besi
 | startup | per code (31 and 0), one start of 5 us from `en` and one settled-amplitude run of 100 ns from the operating point, 5 ps maximum step | the tank seeded only by sqrt(k T C); `en` and `byp` rise at 10 ns, `byp` falls at 3.01 us and `en` at 4.5 us; t90 against the settled run's amplitude; the current from `vreg` as its mean over 10 ns windows while `en` is high | t90_warm_us (code 31), t90_warm_code0_us, t90_warm_max_us, the two amplitudes, stop_fraction_max, i_ramp_peak_ma and its two codes, i_settled_code31_ma, i_settled_code0_ma |
 | supply | codes 0 and 31 at vtune 0.6 V, `vreg` at its fixture value and 50 mV either side, 40 ns each | the mean current drawn from the fixture after 12 ns, and the pushing at `vreg` as the least-squares slope of the frequency | i_core_max_ma, i_core_code0_ma, i_core_code31_ma, push_vreg_mhz_v and its two codes |
 | stress | codes 0 and 31 at vtune 0.2 and 1.0 V, 40 ns each | every sg13_lv device that the core's netlist holds, its terminal voltages from 12 ns on | lv_peak_v, lv_peak_switch_v (bank and C_off switches), lv_junction_v (drain and source junctions, apart) |
+| bank | seven operating points and AC runs at 1.82 GHz, one DC run, one run of 550 periods at an 8 ps step | `hamor_bank` alone, its tank nodes driven differentially; codes 0, 1, 2, 4, 8, 16 and 31, each bit's C and Q on and off from a linear model of the port, the switch pair's DC resistance, the off switches' voltages at fast_cold's code-0 amplitude (doc/bank.md) | bank_c_on_ff_bK, bank_q_on_bK, bank_c_off_ff_bK, bank_q_off_bK, bank_step_ff_bK, bank_c_code0_ff, bank_q_code31, bank_off_peak_v and the checks behind them |
 
 The noise, startup, supply and stress benches also run at slow_hot with the coil at 80 % of its Q (`--at coil_q_scale=0.8`), and each prints the scale it ran with. After the runs, `benches/spread.tcl` reads the five supply runs and prints the core current's greatest, least and spread over the corners and codes against the budget of 1.25, and fast_hot's greatest against 4.4 mA. It fails on a missing corner, a garbled or repeated figure or a line of another form. A tune or loop-gain run fails, and so does the bench, when a tank node starts more than 0.1 V from ground (a failed operating point, finding K2 of doc/design_review.rst), or when its common-mode swing is 10 % of the differential swing or more. A tune run also fails when its envelope changes by 2 % or more over its last 20 ns, or when its differential amplitude ends under 0.2 V. The settling window is 20 ns and not the architecture's 0.3 us (K7). The 0.2 V floor is a third of the least amplitude the bench reads at any corner (0.454 V at slow_hot), until the characterisation gives a floor for each corner and code.
 
 A startup run also fails when its envelope changes by 2 % or more over the 0.3 us before `en` falls, when its amplitude there is under 0.2 V or more than 2 % from the settled run's, or when the tank has not fallen under 5 % of that amplitude by the end. A noise run fails when the sources it does not inject hold more than 5 % of the tank's differential noise at 1.82 GHz (`tank_left_out_pct`), or when the period jitter without injection is less than 10 dB under the injected one. A stress run fails when a terminal node of any sg13_lv device is missing from its file.
+
+A bank run fails when the model of the port misses code 31's admittance by more than 1e-3 of it, when the states do not fix every bit, when an on or off bit is not a lossy capacitance, when bit 4's unit is more than 5 % from the kit's cap_cmim coefficients, when the switch pair's DC currents differ by more than 1 %, when a gate is above 0.1 V in the transient, or when a plate's mean moves by more than 1 mV between the last 20 periods and those 100 periods earlier.
 
 ## Cross-checks
 
@@ -32,6 +35,8 @@ Each kind of figure that `signoff` does not simulate again is held once against 
 | `bias_density_nv` at tt | the filter resistor's thermal noise through the filter, sqrt(4 k T / R) / (2 pi f C) with R = 3.24 Mohm, C = 9.49 pF (seven 30 um MIM units at 1.5 fF/um^2 and their edges), T = 300 K, f = 1 MHz: 1.199 nV/rtHz | 1.278 nV/rtHz, 0.55 dB over, the servo's devices included |
 | `k_vreg_mhz_v`, from the tone | a second simulation, a probe outside the repository (2026-12-24): the noise bench's deck at each corner's code and vtune, with the injected sources off and `vreg` stepped by +10 mV and -10 mV at 50 ns inside a run of 110 ns, so that the bias node follows `vreg` through the filter capacitor as it does at 1 MHz while the replica has no time to act; the frequency from the rising zero crossings over 65 to 108 ns | -4.87 MHz/V at tt against the tone's 6.29, 9.81 against 8.35 at slow_hot, -46.81 against 50.46 at slow_cold, 7.01 against 7.77 at fast_hot and -60.06 against 59.79 at fast_cold: the magnitudes agree within a factor of 1.29 (tt), 2.2 dB on the term, and the step gives the sign the tone does not (N6). Windows of 55 to 70, 70 to 90 and 90 to 108 ns read within 11 % of each other (fast_hot) |
 | the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks, on the first design |
+| `bank_unit_over_hand` | the kit's cap_cmim coefficients by hand, 1.5 fF/um^2 times 3.6 um squared plus 40 aF/um times the 14.4 um perimeter, 20.016 fF at cap_typ, with the area part 0.9 and 1.1 times at cap_bcs and cap_wcs | from `make -j10 bank-bench`: on the schematic 0.9998 to 1.0004 at the five corners; on the extracted netlist 1.0166 to 1.0208, the wiring between each tank node and bit 4's plates (4.8 fF on each side in the extracted netlist, 0.37 fF a unit) |
+| `bank_r_series_ohm_b4` | the DC resistance of bit 4's switch pair alone at 1.2 V on its gate, a second simulation | from `make -j10 bank-bench`: on the schematic 1.0020 to 1.0036 of it; on the extracted netlist 1.82 to 2.12 times of it, the rest being the bottom-plate wiring (finding B1) |
 | `bias0_density_nv` (b0 off) | the thermal noise of the divider's Thevenin resistance and half of one plate resistor, rhigh at 1360 ohm/sq over a width of 0.46 um, at 27 C: 4 k T (296 kohm + 59.1 kohm / 2) gives 73.4 nV/rtHz | 76.1 nV/rtHz in the first design's noise run of commit 01e6baa; the plate network of an off bit is now three resistors (plates and mid-point) |
 
 ## Wall time
@@ -47,8 +52,12 @@ Measured in `make -k -j8 core-benches` at the commit that holds this document (t
 | stress | 56 s | 47 s | 51 s | 50 s | 55 s | 51 s | 120 s with drift |
 | loop_gain | 107 s | 101 s | 112 s | 94 s | 98 s | | none in the first budget |
 | capacitance | 5.3 s | 3.5 s | 3.9 s | 3.3 s | 5.2 s | | none in the first budget |
+| bank, extracted | 1527 s | 1501 s | 1517 s | 1514 s | 1514 s | | none in the first budget |
+| bank, schematic | 18.7 s | 19.8 s | 19.2 s | 18.5 s | 23.9 s | | none in the first budget |
 
 The table was made from the targets' time files by a reading aid outside the repository. The first design's benches took 234 s (tune), 173 s (noise), 100 s (startup, then 3 us starts), 23 s (supply) and 21 s (stress) at tt in `make -j3 core-benches` at commit 01e6baa. The second design's netlist is larger (the replica, servo and filter, ten-unit tail arrays and two switches per bit), which slows every run by 2.3 to 2.8 times, and the noise bench has gained the step runs of the bias node, the reference, the tail switches and the plate biases, so it takes 8.7 times as long. The startup bench's starts are now 5 us long, because the bias node's ramp and the servo's settling (N7) take about 2.5 us at slow_hot, at about 0.18 s per ns. Only supply and stress are inside their budgets (finding N9).
+
+The bank rows come from `make -j10 bank-bench` at the commit that holds this document, its five extracted runs side by side on eight cores and its five schematic runs after them. The bank bench has no row of the specification, so `signoff run` and CI do not run it.
 
 The startup bench holds only the start from `en`. The two runs of 2.5 us from off wait for the regulator; at 0.18 s per ns they would add about 880 s a corner for the core alone. None of these benches runs in CI yet, because every row of the specification is about `hamor_vco`.
 

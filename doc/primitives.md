@@ -69,15 +69,24 @@ carries TopVia2 to a TopMetal2 strap along its row, and a spine over the inner
 live column joins the straps and leaves the array at the top as the port.
 Dummy units have both plates on vss, joined to their neighbours on
 TopMetal1 and Metal5 and tied together below the outer corner. Each live
-unit's bottom plate drops through a Metal4 bar under its plate's edge to its
-bit's Metal2 track under the column, and the tracks join one Metal3 bus per
-bit below the array, so no bottom-plate wire runs under the other side.
+unit's bottom plate drops through a Metal4 bar, from under its plate's edge
+to 0.75 um under the MIM, and three cuts of Via3 and Via2 to its bit's track
+under the column, Metal2 with Metal3 over it inside the array. The tracks join
+one Metal3 bus per bit below the array, 1.6 um tall, each through a column of
+three cuts. So no bottom-plate wire runs under the other
+side.
 
-Below the buses each bit has a row of switches centred on x = 0. In series
-form device A joins the p plates to the mid-point left of the centre line and
-device B the mid-point to the n plates right of it, so the row is mirror
-symmetric. In single form one device joins p to n, with p on its even stripes,
-and is not. The plate resistors, the divider halves (drawn as series
+Below the buses each bit has a row of switches centred on x = 0, the largest
+bit's row first, nearest its bus. In series form device A joins the p plates
+to the mid-point left of the centre line and device B the mid-point to the n
+plates right of it, so the row is mirror symmetric. In single form one device
+joins p to n, with p on its even stripes, and is not. Each contact stripe
+reaches its Metal3 level through a column of cuts, and the p and n levels
+reach their buses through drops of 1.6 um of Metal4 with arrays of cuts at
+both ends. A single cut of Via2 or Via3 is 9 ohm in the kit's extraction, near
+the 8 ohm of the block's largest bit's switches on each side, and the first
+drawing, with single cuts and 0.4 um buses and drops, gave that bit a Q of 7.1
+on its extracted netlist against 40.7 on its schematic (doc/bank.md). The plate resistors, the divider halves (drawn as series
 segments, which lvs joins) and the pull-downs lie below, with a ptap bar under
 each switch row and above the dividers for LU.b, inside one guard ring.
 
