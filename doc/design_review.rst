@@ -549,3 +549,8 @@ These came from drawing ``hamor::mim_bank`` and from the bank bench on ``hamor_b
      - minor
      - Every MIM of a drawn bank is one kit cell whose MIM is the unit, which the test ``bank-one-unit-cell`` reads.
      - Test ``bank-one-unit-cell``.
+   * - B5
+     - A p or n drop could land on the Metal4 leg that takes each dummy ring down to the guard ring, which the check did not foresee. A sweep inside the check's limits shorted a bit's plates to vss at plate widths of 1.5 and 2.2 to 2.4 um and pull-down lengths of 0.8 to 1.2 um on a 2.3 um unit, and put M4.b errors at 2.5 um and 1.0 um.
+     - serious
+     - A drop whose centre would come within 1.51 um of the leg moves out by two pitches (doc/primitives.md, "The MIM bank").
+     - Cells ``hamor_bank_leg_plate`` and ``hamor_bank_leg_pd`` in ``signoff run``.

@@ -58,7 +58,7 @@ proc hamor::mim_bank_check {parameters} {
         error "units: [llength $counts] bits need [llength $counts] Metal2 tracks of 0.3 um at 0.6 um under each column, and a column of a $unit um unit holds $slots (M2.a, M2.b)"
     }
     need_choice $parameters switch {single series}
-    need_distance $parameters finger_width 1.3 "two Metal3 tracks of 0.3 um over each contact stripe"
+    need_distance $parameters finger_width 1.3 "two Metal3 tracks of 0.3 um over each contact stripe, each holding a cut of Via2 (at 1.2 um Magic drew none)"
     need_generator_step $parameters finger_width "diffusion"
     need_integer $parameters fingers_per_unit 1
     need_distance $parameters length 0.13 "minimum gate length of sg13_lv_nmos"
@@ -508,15 +508,27 @@ proc hamor::mim_bank_draw {parameters} {
     # the bits' current on 1.6 um of Metal4 with arrays of cuts at both ends,
     # every second pitch
     set drop_half [dict create p 0.8 n 0.8 m 0.2 g 0.2]
-    set drop_x [lambda {kind bit bits widest drop_pitch} {
-        set outermost [expr {($bits - 1 - ($bits - 1) / 2) * $drop_pitch + 1.3}]
-        set inner [expr {max(ceil(($widest / 2.0 + 1.5) / $drop_pitch - 1e-9), \
-            ceil($outermost / $drop_pitch - 1e-9), $bits / 2 + 1) * $drop_pitch}]
+    set outermost [expr {($bits - 1 - ($bits - 1) / 2) * $drop_pitch + 1.3}]
+    set inner [expr {max(ceil(($widest / 2.0 + 1.5) / $drop_pitch - 1e-9), \
+        ceil($outermost / $drop_pitch - 1e-9), $bits / 2 + 1) * $drop_pitch}]
+    # a p or n drop keeps 0.21 um of Metal4 from the dummy ring's leg down to
+    # the guard ring, or it moves out by two pitches
+    set leg_x [expr {abs([dict get $ties n])}]
+    set positions {}
+    for {set index 0} {[llength $positions] < $bits} {incr index} {
+        set x [expr {$inner + 2 * $index * $drop_pitch}]
+        if {abs($x - $leg_x) < 0.5 + 0.21 + [dict get $drop_half n] - 1e-9} continue
+        lappend positions $x
+    }
+    set drop_layout [dict create positions $positions pitch $drop_pitch bits $bits \
+        gates [expr {[lindex $positions end] + 2 * $drop_pitch}]]
+    set drop_x [lambda {kind bit layout} {
+        dict with layout {}
         switch -- $kind {
-            p {expr {-($inner + 2 * $bit * $drop_pitch)}}
-            n {expr {$inner + 2 * $bit * $drop_pitch}}
-            m {expr {($bit - ($bits - 1) / 2) * $drop_pitch}}
-            g {expr {-($inner + (2 * $bits + $bit) * $drop_pitch)}}
+            p {expr {-[lindex $positions $bit]}}
+            n {lindex $positions $bit}
+            m {expr {($bit - ($bits - 1) / 2) * $pitch}}
+            g {expr {-($gates + $bit * $pitch)}}
         }
     }]
 
@@ -590,7 +602,7 @@ proc hamor::mim_bank_draw {parameters} {
                 }
             }
             set xs [dict get $spans $net/$level]
-            set x [snap [apply $drop_x $kind $bit $bits $widest $drop_pitch]]
+            set x [snap [apply $drop_x $kind $bit $drop_layout]]
             set half [dict get $drop_half $kind]
             lassign [dict get $levels $level] ty1 ty2
             rect m3 [min {*}$xs [- $x $half]] $ty1 [max {*}$xs [+ $x $half]] $ty2
@@ -610,7 +622,7 @@ proc hamor::mim_bank_draw {parameters} {
     set bias_spans [dict create]
     foreach bit [lsearch -all $units *] {
         foreach kind $kinds {
-            set x [snap [apply $drop_x $kind $bit $bits $widest $drop_pitch]]
+            set x [snap [apply $drop_x $kind $bit $drop_layout]]
             set origin_x [snap [- $x [expr {($pbx1 + $pbx2) / 2.0}]]]
             kit_device_at $plate $origin_x $plate_y
             lappend device_boxes [shift [dict get $plate_geometry extent] $origin_x $plate_y]
@@ -633,7 +645,7 @@ proc hamor::mim_bank_draw {parameters} {
     dict for {key xs} $bus_spans {
         lassign [split $key ,] side bit
         set y [snap [apply $bus_y $bit]]
-        set x [snap [apply $drop_x $side $bit $bits $widest $drop_pitch]]
+        set x [snap [apply $drop_x $side $bit $drop_layout]]
         set half [dict get $drop_half $side]
         rect m3 [- [min {*}$xs $x] $bus_half] [- $y $bus_half] [+ [max {*}$xs $x] $bus_half] [+ $y $bus_half]
         rect via3 [- $x [- $half 0.05]] [- $y [- $bus_half 0.05]] [+ $x [- $half 0.05]] [+ $y [- $bus_half 0.05]]
@@ -646,7 +658,7 @@ proc hamor::mim_bank_draw {parameters} {
     set pulldown_y [snap [expr {$bias_top + 1.2 - $qey1}]]
     set sources {}
     foreach bit [lsearch -all $units *] {
-        set x [snap [apply $drop_x g $bit $bits $widest $drop_pitch]]
+        set x [snap [apply $drop_x g $bit $drop_layout]]
         set origin_x [snap [- $x [expr {($qdx1 + $qdx2) / 2.0}]]]
         kit_device_at $pulldown $origin_x $pulldown_y
         lappend device_boxes [shift [dict get $pulldown_geometry extent] $origin_x $pulldown_y]
@@ -686,7 +698,7 @@ proc hamor::mim_bank_draw {parameters} {
     set vreg_y [snap [expr {$divider_y + $dey1 - 1.0}]]
     set vss_y [snap [- $vreg_y 0.8]]
     # segments on the half pitch, clear of the stubs under the drops and pull-downs
-    set x [snap [expr {[apply $drop_x g 0 $bits $widest $drop_pitch] + 1.5 * $drop_pitch}]]
+    set x [snap [expr {[apply $drop_x g 0 $drop_layout] + 1.5 * $drop_pitch}]]
     set ends [dict create vreg {} vss {}]
     foreach bit [lsearch -all $units *] {
         foreach end {vreg vss} {
@@ -768,7 +780,7 @@ proc hamor::mim_bank_draw {parameters} {
 
     # gate drops on to the ports below the ring
     foreach bit [lsearch -all $units *] {
-        set x [snap [apply $drop_x g $bit $bits $widest $drop_pitch]]
+        set x [snap [apply $drop_x g $bit $drop_layout]]
         set low [dict get $row_nets $bit,gate_low]
         set port [list [- $x 0.2] [snap [- $ry1 1.5]] [+ $x 0.2] [snap [- $ry1 0.5]]]
         rect m4 [- $x 0.2] [lindex $port 1] [+ $x 0.2] [+ $low 0.4]

@@ -22,7 +22,7 @@ and guard rings are the library's.
 | `hamor::mim_bank` | a binary bank of cap_cmim units for each tank node, mirrored about the centre line: common-centroid bits, a dummy ring, a row of single or series sg13_lv_nmos switches per bit, rhigh plate bias, dividers and pull-downs, a guard ring |
 
 The pair, the resistor array and the MIM bank are signed off at the edges of
-their parameters as well as at the block's sizes: 46 cells in all, each with
+their parameters as well as at the block's sizes: 48 cells in all, each with
 its hand-written schematic. doc/primitives.md lists what each check accepts, the
 edge that each cell sits on, and the sizes that the kit's rules allow but the
 primitives refuse.

@@ -6,7 +6,7 @@
 
 `benches/bank.sp` drives the two tank nodes of `hamor_bank` in antiphase at 1.82 GHz, with `vreg` from the same fixture as the core's benches and each bit's gate at 0 or 1.2 V. It runs an operating point and an AC point at codes 0, 1, 2, 4, 8, 16 and 31, a DC run of bit 4's switch pair alone, and a transient of 550 periods with every bit off. `benches/bank.tcl` reads them.
 
-An extracted bank cannot be split into bits at its port, because the bottom plates of different bits are coupled by their wiring, so switching one bit moves the others' plates too. The post therefore fits the port's differential admittance in each state to Y = Y0 + sum over k of T_k (1 - b_k), where b_k is bit k's plate voltage across its two plates over the drive and T_k is the admittance from the tank node to that bit's plates. The six states 0, 1, 2, 4, 8 and 16 fix Y0 and the five T_k, and code 31 checks the fit, which must hold within 1e-3 of its admittance. Bit k on is T_k (1 - b_k) with the bit on alone, and off is the same with every bit off. Each capacitance is across the tank, so each side sees twice it in the odd mode. The step of a bit is read from the port alone, between code 0 and the bit on alone.
+Dividing a bit's step at the port by the change of its own plate voltage gives its capacitance on the schematic, but not on the extracted bank, where the bottom plates of different bits are coupled by their wiring and switching one bit moves the others' plates too. The post therefore fits the port's differential admittance in each state to Y = Y0 + sum over k of T_k (1 - b_k), where b_k is bit k's plate voltage across its two plates over the drive and T_k is the admittance from the tank node to that bit's plates. The six states 0, 1, 2, 4, 8 and 16 fix Y0 and the five T_k, and code 31 checks the fit, which must hold within 1e-3 of its admittance. Bit k on is T_k (1 - b_k) with the bit on alone, and off is the same with every bit off. Each capacitance is across the tank, so each side sees twice it in the odd mode. The step of a bit is read from the port alone, between code 0 and the bit on alone.
 
 The transient drives the tank at 1.977 V differential at every corner, the greatest settled code-0 amplitude at a fast corner (fast_cold, doc/core_design.md, startup table), and reads the greatest gate-source, gate-drain and drain-source voltage of each off switch over the last 20 periods. fast_hot's own code-0 amplitude is 1.515 V, so its figure is an upper bound.
 

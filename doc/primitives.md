@@ -23,7 +23,7 @@ fingers / (2 x rows).
 | resistor_array | track_width, ring | at least 0.3 um; as the pair | a Metal3 track over its via |
 | mim_bank | unit | from 2.3 to 30 um, in steps of 0.01 um | TV2.c (a 0.9 um TopVia2 with 0.5 um of TopMetal1 each side on the unit's TopMetal1 of unit - 0.4 um); the kit generator's clamp at 30 um; its step |
 | mim_bank | units | whole counts of at least 1, as many bits as Metal2 tracks fit under a column: 7 at 3.6 um, 5 at 2.3 um | M2.a and M2.b, tracks of 0.3 um at 0.6 um inside the unit's Metal4 bar |
-| mim_bank | finger_width, length | from 1.3 um; from 0.13 um; steps of 0.01 um | two Metal3 tracks over each contact stripe; the least gate length; the generator's step |
+| mim_bank | finger_width, length | from 1.3 um; from 0.13 um; steps of 0.01 um | two Metal3 tracks over each contact stripe, each with a cut of Via2; the least gate length; the generator's step |
 | mim_bank | plate_width, plate_length, divider segment | from 0.5 um, steps of 0.01 um; an odd count of segments | Rhi.a and Rhi.f; each half of the divider ends on the row's lower side |
 | mim_bank | pulldown_width, pulldown_length | from 0.7 um; from 0.13 um | at 0.5 um the kit cell's contact stripes came 0.105 um from its gate contact (M2.b) |
 | mim_bank | ring, ring_spacing, ring_width | 1 or 2 units deep; as the pair | the dummy ring's depth; pSD.j and a tap contact |
@@ -122,7 +122,29 @@ finger widths of 1.0 and 1.01 um gave Metal3 tracks under 0.2 um, and the
 resistors' SalBlock (Sal.d) at 0.35 um where the switch row is wider than
 the arrays, and the check keeps the other primitives' 0.6 um. Listing every
 bank cell in one run exceeds the kit's MIM.gR, 174,800 um2 of MIM per chip,
-so the signed-off list holds 23,163 um2.
+so the signed-off list holds 23,640 um2.
+
+After the rewiring for Q (doc/bank.md) the same 26 sizes, the three cells
+checked against the schematic writer and the 13 boundary sizes were drawn
+again, and all were clean and matched (2026-12-24, the same scratch copy). A
+sweep of plate widths and pull-down lengths inside the check then found a p
+or n drop landing on the Metal4 leg that takes each dummy ring down to the
+guard ring. The fault was older than the rewiring (plate widths of 2.3 and
+2.4 um shorted before it too), but the 1.6 um drops on every second pitch
+reached the leg at many more sizes. A drop whose centre would come within
+1.51 um of the leg now moves out by two pitches, and the drops beyond it with
+it. With the repair all 19 swept sizes and the 42 sizes above were clean and
+matched, and `hamor_bank` came out equal in its extracted netlist.
+
+| cell | parameters | failed with | edge |
+| --- | --- | --- | --- |
+| hamor_bank_leg_plate | unit 2.3, units 1 2 4, plate 2.2 x 40, divider 150 in 3 segments | lvs: a bit's plates shorted to vss | plates wide enough to carry a drop onto the leg |
+| hamor_bank_leg_pd | unit 2.3, five bits of one unit, pull-down 1 / 0.8 | lvs: a bit's plates shorted to vss | pull-downs long enough to do the same |
+
+The sweep also drew finger widths past the check. Below 1.22 um the switches
+split in lvs, because each contact stripe's Via2 is now drawn 0.1 um shorter
+than its Metal3 level and Magic writes no cut into an area under 0.2 um. The
+check's 1.3 um limit keeps 0.23 um.
 
 ## The eight sizes that broke
 
