@@ -276,16 +276,6 @@ proc hamor::mim_bank_centroids {pattern} {
     return $result
 }
 
-proc hamor::mim_bank_resistor_geometry {cell} {
-    set extent [cell_extent $cell]
-    set body [paint_extent $cell rhigh $extent]
-    lassign $body bx1 by1 bx2 by2
-    lassign $extent ex1 ey1 ex2 ey2
-    set bottom [paint_extent $cell m2,via1 [list $ex1 $ey1 $ex2 $by1]]
-    set top [paint_extent $cell m2,via1 [list $ex1 $by2 $ex2 $ey2]]
-    return [dict create extent $extent body $body bottom $bottom top $top]
-}
-
 # a via stack from Metal2 to Metal4 centred on x, y
 proc hamor::mim_bank_stack {x y {from 2} {to 4}} {
     for {set level $from} {$level < $to} {incr level} {
@@ -499,8 +489,8 @@ proc hamor::mim_bank_draw {parameters} {
     # SalBlock, which reaches 0.2 um past the body (Sal.d)
     set plate [magic::gencell_makecell sg13g2::rhigh w $plate_width l $plate_length m 1 nx 1 \
         bar 0 guard 0 snake 0 dummy 0 full_metal 1 vias 1 doports 0]
-    set plate_geometry [mim_bank_resistor_geometry $plate]
-    lassign [dict get $plate_geometry top] padx1 - padx2 -
+    set plate_geometry [resistor_geometry $plate rhigh]
+    lassign [dict get $plate_geometry top2] padx1 - padx2 -
     set drop_pitch [snap [max 1.2 [+ $plate_width 0.7] [* 2 [+ [- $padx2 $padx1] 0.24]] \
         [+ [- $qdx2 $qdx1] 0.21] [expr {($qdx2 - $qdx1 + $plate_width) / 2.0 + 0.4}]]]
     # the mid-point drops take bits / 2 pitches each side of x = 0, so the first
@@ -626,14 +616,14 @@ proc hamor::mim_bank_draw {parameters} {
             set origin_x [snap [- $x [expr {($pbx1 + $pbx2) / 2.0}]]]
             kit_device_at $plate $origin_x $plate_y
             lappend device_boxes [shift [dict get $plate_geometry extent] $origin_x $plate_y]
-            lassign [shift [dict get $plate_geometry top] $origin_x $plate_y] hx1 hy1 hx2 hy2
+            lassign [shift [dict get $plate_geometry top2] $origin_x $plate_y] hx1 hy1 hx2 hy2
             set joint_y [snap [+ $hy2 0.6]]
             rect m2 $hx1 $hy1 $hx2 [+ $joint_y 0.2]
             mim_bank_stack $x $joint_y
             lassign [dict get $row_nets $bit,$kind] - net_y
             rect m4 [- $x 0.2] [- $joint_y 0.2] [+ $x 0.2] [+ $net_y 0.2]
             cut via3 $x $net_y 0.2
-            lassign [shift [dict get $plate_geometry bottom] $origin_x $plate_y] hx1 hy1 hx2 hy2
+            lassign [shift [dict get $plate_geometry bottom2] $origin_x $plate_y] hx1 hy1 hx2 hy2
             set line_y [snap [apply $bias_line $bit $bias_top]]
             rect m2 $hx1 [- $line_y 0.2] $hx2 $hy2
             cut via2 $x $line_y 0.2
@@ -689,7 +679,7 @@ proc hamor::mim_bank_draw {parameters} {
     set segment_length [snap [expr {$divider_length / $divider_segments}]]
     set divider [magic::gencell_makecell sg13g2::rhigh w $plate_width l $segment_length m 1 nx 1 \
         bar 0 guard 0 snake 0 dummy 0 full_metal 1 vias 1 doports 0]
-    set divider_geometry [mim_bank_resistor_geometry $divider]
+    set divider_geometry [resistor_geometry $divider rhigh]
     lassign [dict get $divider_geometry extent] - dey1 - dey2
     lassign [dict get $divider_geometry body] dbx1 - dbx2 -
     set lowest_line [snap [apply $bias_line [- $bits 1] $bias_top]]
@@ -706,8 +696,8 @@ proc hamor::mim_bank_draw {parameters} {
                 set origin_x [snap [- $x [expr {($dbx1 + $dbx2) / 2.0}]]]
                 kit_device_at $divider $origin_x $divider_y
                 lappend device_boxes [shift [dict get $divider_geometry extent] $origin_x $divider_y]
-                set top [shift [dict get $divider_geometry top] $origin_x $divider_y]
-                set bottom [shift [dict get $divider_geometry bottom] $origin_x $divider_y]
+                set top [shift [dict get $divider_geometry top2] $origin_x $divider_y]
+                set bottom [shift [dict get $divider_geometry bottom2] $origin_x $divider_y]
                 if {$index == 0} {
                     set line_y [snap [apply $bias_line $bit $bias_top]]
                     lassign $top hx1 hy1 hx2 hy2

@@ -98,9 +98,10 @@ proc hamor::resistor_array_nets {order grouping} {
     return $heads
 }
 
-proc hamor::resistor_array_geometry {cell} {
+# a kit resistor's extent, body and head pads on Metal2 and Metal1
+proc hamor::resistor_geometry {cell layer} {
     set extent [cell_extent $cell]
-    set body [paint_extent $cell rppd $extent]
+    set body [paint_extent $cell $layer $extent]
     lassign $body bx1 by1 bx2 by2
     lassign $extent ex1 ey1 ex2 ey2
     set bottom2 [paint_extent $cell m2,via1 [list $ex1 $ey1 $ex2 $by1]]
@@ -123,7 +124,7 @@ proc hamor::resistor_array_draw {parameters} {
     # segments from the kit generator, without its guard ring
     set cell [magic::gencell_makecell sg13g2::rppd w $width l $length m 1 nx 1 \
         bar 0 guard 0 snake 0 dummy 0 full_metal 1 vias 1 doports 0]
-    set geometry [resistor_array_geometry $cell]
+    set geometry [resistor_geometry $cell rppd]
     lassign [dict get $geometry body] bx1 by1 bx2 by2
 
     # the generator rounds a half-step size out by 0.005 um, which lies inside
