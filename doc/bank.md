@@ -68,6 +68,7 @@ The off bits read about twice the schematic's capacitance, and the switched rang
 | --- | --- | --- |
 | bit 4's unit, `bank_unit_over_hand` | the kit's cap_cmim coefficients by hand, 1.5 fF/um² times 3.6 um squared plus 40 aF/um times the 14.4 um perimeter, 20.016 fF at cap_typ, with the area part 0.9 and 1.1 times at cap_bcs and cap_wcs | 0.9998 to 1.0004 on the schematic, 1.0166 to 1.0208 extracted, where the wiring between the tank node and bit 4's plates adds 4.8 fF on each side, 0.37 fF a unit |
 | bit 4's series resistance on, `bank_r_series_ohm_b4` | the DC resistance of bit 4's switch pair alone with 1.2 V on its gate, 16.464 ohm at tt | 1.0024 of it at tt and 1.0020 to 1.0036 over the corners on the schematic, 1.82 to 2.12 times it extracted, the rest being the bottom-plate wiring |
+| bit 4's off switch, `bank_off_peak_v` at tt | the bias of the off plates plus 1.977 V times the AC amplitude of bit 4's plate against its mid-point at code 0, from the bench's own AC files by a reading aid outside the repository: 1.495 V on the schematic, 1.351 V extracted | 1.504 and 1.352 V in the transient, 0.6 % and 0.1 % over the small-signal figure |
 | the fit | code 31's admittance | within 2.5e-07 of it extracted, 2e-11 to 2e-10 on the schematic |
 
 ## Off switches

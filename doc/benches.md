@@ -37,6 +37,7 @@ Each kind of figure that `signoff` does not simulate again is held once against 
 | the low-offset terms | the Welch spectrum of a long run with a shaped source on `vreg`, and a 1 MHz tone on `vreg` | doc/phase_noise.md, method checks, on the first design |
 | `bank_unit_over_hand` | the kit's cap_cmim coefficients by hand, 1.5 fF/um^2 times 3.6 um squared plus 40 aF/um times the 14.4 um perimeter, 20.016 fF at cap_typ, with the area part 0.9 and 1.1 times at cap_bcs and cap_wcs | from `make -j10 bank-bench`: on the schematic 0.9998 to 1.0004 at the five corners; on the extracted netlist 1.0166 to 1.0208, the wiring between each tank node and bit 4's plates (4.8 fF on each side in the extracted netlist, 0.37 fF a unit) |
 | `bank_r_series_ohm_b4` | the DC resistance of bit 4's switch pair alone at 1.2 V on its gate, a second simulation | from `make -j10 bank-bench`: on the schematic 1.0020 to 1.0036 of it; on the extracted netlist 1.82 to 2.12 times of it, the rest being the bottom-plate wiring (finding B1) |
+| `bank_off_peak_v` at tt | the off plates' bias plus 1.977 V times the AC amplitude of bit 4's plate against its mid-point at code 0, read from the same run's AC file by a reading aid outside the repository: 1.495 V on the schematic and 1.351 V extracted | from `make -j10 bank-bench`: 1.504 and 1.352 V |
 | `bias0_density_nv` (b0 off) | the thermal noise of the divider's Thevenin resistance and half of one plate resistor, rhigh at 1360 ohm/sq over a width of 0.46 um, at 27 C: 4 k T (296 kohm + 59.1 kohm / 2) gives 73.4 nV/rtHz | 76.1 nV/rtHz in the first design's noise run of commit 01e6baa; the plate network of an off bit is now three resistors (plates and mid-point) |
 
 ## Wall time
