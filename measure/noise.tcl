@@ -348,47 +348,16 @@ proc measure::leeson_factor {level power temperature} {
 
 # a tone on the phase
 
-# gaussian elimination with partial pivoting
+# a real system through the complex solver, with its own message
 proc measure::solve_linear {procedure matrix vector} {
-    set size [llength $vector]
-    set scale [max {*}[lmap row $matrix {max {*}[lmap value $row {expr {abs($value)}}]}]]
-    for {set column 0} {$column < $size} {incr column} {
-        set best $column
-        for {set row $column} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $best $column])} {
-                set best $row
-            }
-        }
-        if {abs([lindex $matrix $best $column]) <= 1e-12 * $scale} {
-            error "$procedure: the fit is singular"
-        }
-        if {$best != $column} {
-            set swap [lindex $matrix $best]
-            lset matrix $best [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $best]
-            lset vector $best [lindex $vector $column]
-            lset vector $column $swap
-        }
-        set pivot [lindex $matrix $column $column]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / $pivot}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
+    set complex_matrix [lmap row $matrix {lmap value $row {list $value 0.0}}]
+    set complex_vector [lmap value $vector {list $value 0.0}]
+    try {
+        set solution [complex_solve $complex_matrix $complex_vector 1e-12]
+    } trap {MEASURE SINGULAR} {} {
+        error "$procedure: the fit is singular"
     }
-
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $solution
+    lmap value $solution {lindex $value 0}
 }
 
 proc measure::tone_deviation {crossings tone} {
