@@ -15,6 +15,6 @@ xg1 g1 g_1 sub rppd w=0.5u l=1u b=0
 xg2 g_1 g2 sub rppd w=0.5u l=1u b=0
 xh1 h1 h_1 sub rppd w=0.5u l=1u b=0
 xh2 h_1 h2 sub rppd w=0.5u l=1u b=0
-xd1 sub sub sub rppd w=0.5u l=1u b=0
-xd2 sub sub sub rppd w=0.5u l=1u b=0
+xdummy1 sub sub sub rppd w=0.5u l=1u b=0
+xdummy2 sub sub sub rppd w=0.5u l=1u b=0
 .ends

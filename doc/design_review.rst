@@ -273,6 +273,11 @@ Findings while drawing the primitives
      - minor
      - The check takes the drawn row pitch and the cell's reach above and below its diffusion, per device, and the exact distance to the ring's top and bottom. Probes past the new limit with long rows failed LU.a, and the cells at the limit pass. It still ignores the ring's sides (miss ``pair-latchup-short-row-accepted``).
      - Tests ``pair-latchup-drawn``, ``pair-latchup-distance-hand``, ``pair-latchup-distance-order`` and ``pair-latchup-even-rows``; ``drc`` of hamor_pair_lvp_lu_rows and hamor_pair_hvp_lu_wide.
+   * - L8
+     - hamor_r8's schematic gave its dummies the names of resistor D's segments, so ngspice refused any deck placing the cell, while LVS accepted it.
+     - minor
+     - The dummies are named xdummy1 and xdummy2.
+     - Tests ``schematics-load`` and ``schematics-repeated-name``.
 
 Findings from the core at schematic level
 -----------------------------------------

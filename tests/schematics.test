@@ -90,6 +90,16 @@ test schematics-load {every hand-written cell schematic gives an operating point
     schematic_failures [lsort [glob -directory [file join $root cells] hamor_*.spice]]
 } -result {}
 
+test schematics-repeated-name {hamor_r8 with its dummies named as resistor D's segments fails} -setup {
+    set folder [file join $root build test_build schematics_planted]
+    file delete -force $folder
+    file mkdir [file join $folder cells]
+    file copy [file join $root cells hamor_r8.spice] [file join $folder cells]
+    exec patch -s -d $folder -p1 < [file join $root tests cases repeated_name.patch]
+} -body {
+    lindex [schematic_op [file join $folder cells hamor_r8.spice]] 1
+} -match regexp -result {device already exists, bail out}
+
 test schematics-missing {a missing schematic fails} -body {
     schematic_op [file join $root build test_build no_such_cell.spice]
 } -returnCodes error -match glob -result {couldn't open*}
