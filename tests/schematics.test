@@ -1,4 +1,5 @@
 namespace import ::tcltest::*
+source [file join $root tests cases files.tcl]
 
 # a schematic and those of the cells that it places, each once
 proc schematic_files {path {files {}}} {
@@ -53,9 +54,7 @@ proc schematic_op {path} {
         lappend deck "r_$port $port 0 1k"
     }
     lappend deck .control op "print v([lindex $ports 0])" "echo op done" .endc .end
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
+    files::write_text [file join $folder deck.sp] [join $deck \n]\n
 
     set code [catch {exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1"} output]
     set pattern {error|bail out|fatal|singular|abort|not found|can't|cannot|unknown|too small}
@@ -108,9 +107,7 @@ test schematics-no-subckt {a schematic without its cell's subcircuit fails} -set
     set folder [file join $root build test_build schematics_garbled]
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder hamor_rtail.spice] w]
-    puts $channel ".subckt hamor_other a b\nr1 a b 1k\n.ends"
-    close $channel
+    files::write_text [file join $folder hamor_rtail.spice] ".subckt hamor_other a b\nr1 a b 1k\n.ends\n"
 } -body {
     schematic_op [file join $folder hamor_rtail.spice]
 } -returnCodes error -match glob -result {*holds no .subckt hamor_rtail with ports}
@@ -119,9 +116,7 @@ test schematics-unknown-model {a device whose model no library defines fails} -s
     set folder [file join $root build test_build schematics_garbled]
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder hamor_rtail.spice] w]
-    puts $channel ".subckt hamor_rtail a b\nx1 a b 0 nokit_resistor w=1u l=1u\n.ends"
-    close $channel
+    files::write_text [file join $folder hamor_rtail.spice] ".subckt hamor_rtail a b\nx1 a b 0 nokit_resistor w=1u l=1u\n.ends\n"
 } -body {
     lindex [schematic_op [file join $folder hamor_rtail.spice]] 1
-} -match regexp -result {.+}
+} -match regexp -result {unknown subckt: .*nokit_resistor}
