@@ -519,6 +519,11 @@ These came from building the second design and from its benches. Severity follow
      - serious
      - The startup bench sets 60 minutes in ``signoff/hamor.toml``. Open: short forms of the tune, noise and startup benches before the block's benches run in CI; a faster servo (N7) would shorten the starts.
      - doc/benches.md, sections "Wall time" and "CI budget".
+   * - N10
+     - The five corners pair ss MOS with cap_wcs and ff MOS with cap_bcs, so the shifts cancel; at their crossings the core misses both band edges.
+     - serious
+     - Open; listed in ``release1:corners:crossings``.
+     - No project bench runs the crossings yet.
 
 Findings from the MIM bank
 --------------------------

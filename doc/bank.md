@@ -44,7 +44,7 @@ Step in fF between code 0 and the bit on alone, extracted and on the schematic:
 | fast_hot | 8.27, 6.94 | 17.77, 14.61 | 34.62, 29.95 | 53.83, 45.28 | 94.58, 98.96 |
 | fast_cold | 8.30, 6.97 | 17.80, 14.60 | 34.64, 29.88 | 53.85, 45.17 | 94.56, 98.70 |
 
-On the extracted netlist the steps do not add, because the plates of neighbouring bits are coupled. Bits 0 to 3 step by 128.06 fF together at tt against bit 4's 106.75 fF, yet an AC probe outside the repository on the same netlist reads 191.12 fF at code 15 and 193.02 fF at code 16, a carry of +1.90 fF against the schematic's +2.18 fF.
+On the extracted netlist the steps do not add, because the plates of neighbouring bits are coupled. Bits 0 to 3 step by 128.06 fF together at tt against bit 4's 106.75 fF, yet an AC probe outside the repository on the same netlist reads 191.12 fF at code 15 and 193.02 fF at code 16, a carry of +1.90 fF against the schematic's +2.18 fF. In the transistor core at slow_cold, this bank leaves a gap between codes 7 and 8.
 
 On the schematic every bit's Q on is the same within 0.1 at a corner: 40.7 at tt, 29.2 at slow_hot, 39.3 at slow_cold, 37.2 at fast_hot and 50.5 at fast_cold, all from the switches' channel.
 

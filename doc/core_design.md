@@ -100,7 +100,7 @@ The targets are 1.3 at the worst case and 1.1 with the coil at 80 % of its Q. Th
 | fast_cold | 1.6490 | 1.9498 | 5.84 | 16.22 to 26.11 | 1.760 | 4.285 to 4.347 | 4.292, 4.346 | -77.95, -23.04 |
 | slow_hot, 80 % Q | | | | | | | 3.552, 3.531 | 21.99, 7.28 |
 
-From `make core-benches` (bench `tune`, all 32 codes at vtune 0.2 and 1.0 V, and bench `supply`, codes 0 and 31 at vtune 0.6 V with `vreg` at its fixture value and 50 mV either side). The amplitude is the differential one, and each current is the mean drawn from the fixture `vreg` over the settled window, the fixture's reference current and the bias network included. Every corner covers 1.70 to 1.94 GHz, but only just: code 0 at slow_cold reaches 1.9410 GHz and code 31 at fast_hot 1.6962 GHz, so layout has no room left at either edge (finding N5). K_VCO stays inside 10 to 45 MHz/V at every corner and code.
+From `make core-benches` (bench `tune`, all 32 codes at vtune 0.2 and 1.0 V, and bench `supply`, codes 0 and 31 at vtune 0.6 V with `vreg` at its fixture value and 50 mV either side). The amplitude is the differential one, and each current is the mean drawn from the fixture `vreg` over the settled window, the fixture's reference current and the bias network included. Each of the five corners covers 1.70 to 1.94 GHz, but only just: code 0 at slow_cold reaches 1.9410 GHz and code 31 at fast_hot 1.6962 GHz, so layout has no room left at either edge (finding N5). Crossings of the MOS and MIM corners do not (the top at ff MOS with cap_wcs at -40 C, the bottom at ss MOS with cap_bcs at 125 C). K_VCO stays inside 10 to 45 MHz/V at every corner and code.
 
 Over the five corners the supply bench's current runs from 3.536 mA (slow_hot, code 31) to 4.346 mA (fast_cold, code 31), a spread of 1.229 against the budget of 1.25, printed by `benches/spread.tcl`, with fast_hot at 4.319 mA against 4.4 mA. The spread holds the res corner's 1.22, the replica's copy error of -1.3 to +2.0 % (DC operating points), the main switches' ratio to the replica of +0.2 to +1.3 % and the fixture's slope. The pushing at `vreg` is 3.8 to 20.8 MHz/V at tt and the hot corners and up to 78 MHz/V at the cold ones, where the core runs voltage-limited. The first design read 21 to 56 MHz/V.
 
