@@ -1,4 +1,5 @@
 namespace import ::tcltest::*
+source [file join $root tests cases files.tcl]
 
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
@@ -44,13 +45,7 @@ test build-redraw {a built pair, loaded from its saved cell, is redrawn by Magic
 
 # 260 ohm/sq over 1.2 um by 2.012 um effective, 17.5 ohm at each end, twice
 test rtail-resistance {one tail resistor against the hand calculation of 380.1 ohm} -body {
-    set folder [file join $root build test_build ngspice]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    set folder [files::ngspice_folder [file join $root build test_build ngspice]]
     set deck [file join $root tests cases rtail_resistance.sp]
     set output [exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b $deck 2>&1"]
     if {![regexp {resistance = ([-+0-9.e]+)} $output - resistance]} {

@@ -1,15 +1,10 @@
 namespace import ::tcltest::*
+source [file join $root tests cases files.tcl]
 
 # each deck runs in its own folder, with either the benches' numerics or ngspice's own tnom
 proc numerics_run {deck choice} {
-    global env root
-    set folder [file join $root build test_build numerics [file rootname $deck]-$choice]
-    file delete -force $folder
-    file mkdir $folder
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    global root
+    set folder [files::ngspice_folder [file join $root build test_build numerics [file rootname $deck]-$choice]]
     if {$choice eq "benches"} {
         file copy [file join $root models numerics.inc] [file join $folder numerics_choice.inc]
     } else {

@@ -23,7 +23,7 @@ proc schematic_files {path {files {}}} {
 # an operating point of one hand-written cell schematic at tt, every port to ground through
 # 1 kohm; returns the cell's name and an empty reason, or the lines that fail it
 proc schematic_op {path} {
-    global env root
+    global root
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -32,13 +32,7 @@ proc schematic_op {path} {
         error "$path holds no .subckt $cell with ports"
     }
 
-    set folder [file join $root build test_build schematics $cell]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    set folder [files::ngspice_folder [file join $root build test_build schematics $cell]]
 
     set deck [list "$cell operating point" \
         ".lib cornerMOSlv.lib mos_tt" \

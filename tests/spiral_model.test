@@ -1,4 +1,5 @@
 namespace import ::tcltest::*
+source [file join $root tests cases files.tcl]
 
 proc spiral {args} {
     return [hamor::spiral_model [dict merge {w 10 s 2.5 d 200 nr_r 4 q 8} $args]]
@@ -31,13 +32,8 @@ proc spiral_block {} {
 }
 
 proc spiral_ngspice {deck} {
-    global root env
-    set folder [file join $root build test_build spiral]
-    file mkdir $folder
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    global root
+    set folder [files::ngspice_folder [file join $root build test_build spiral]]
     set output [exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b [file join $root tests cases $deck] 2>&1"]
     set runs [dict create]
     set name {}

@@ -6,6 +6,18 @@ proc files::write_text {path text} {
     close $channel
 }
 
+# an empty run folder for ngspice: the kit's .spiceinit with one thread
+proc files::ngspice_folder {folder} {
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    return $folder
+}
+
 # a copy of a folder with some runs taken out and others written anew, changes giving each
 # such run its writer and options, where the writer takes the run's path first
 proc files::vary_folder {from folder {changes {}} {removed {}}} {
